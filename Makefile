@@ -1,0 +1,62 @@
+CELLS := cg_input gain_stage sf_buffer bias_gen trim_dac
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists stimuli clean
+
+all: netlists stimuli
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || (echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1)
+
+stimuli: build/stim/eye.inc
+
+build/stim/eye.inc build/stim/link.inc &: benches/stimuli.py python/dilvex/prbs.py
+	python3 benches/stimuli.py build/stim
+
+clean:
+	rm -rf build
+
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC_SIMS := build/logic/trim_decoder_rtl.vvp build/logic/trim_decoder_gates.vvp
+
+.PHONY: logic check-logic
+
+all: logic
+
+logic: build/logic/trim_decoder.spice
+
+# abc writes its temporary files under TMPDIR
+build/logic/trim_decoder.json build/logic/trim_decoder.v &: rtl/trim_decoder.sv scripts/synth_decoder.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/trim_decoder.synth.log -c scripts/synth_decoder.tcl
+
+build/logic/trim_decoder.spice: build/logic/trim_decoder.json scripts/netlist_logic.py
+	python3 scripts/netlist_logic.py $< trim_decoder $(HD)/spice/sky130_fd_sc_hd.spice $@
+
+build/logic/trim_decoder_rtl.vvp: tests/logic/trim_decoder_tb.sv rtl/trim_decoder.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/logic/trim_decoder_gates.vvp: tests/logic/trim_decoder_tb.sv build/logic/trim_decoder.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ $^ $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+
+check-logic: $(LOGIC_SIMS)
+	@for sim in $(LOGIC_SIMS); do echo "$$sim"; vvp -n $$sim || exit 1; done
+
+# the shortest bench at the crossings of the ranges, outside CI
+.PHONY: crossings
+crossings: all
+	signoff sim signoff/dilvex.toml oppoint --corner ss --at temp=85
+	signoff sim signoff/dilvex.toml oppoint --corner ff --at vdd=1.71
+	signoff sim signoff/dilvex.toml oppoint --corner ff --at temp=-40
+
+# plots for the datasheet, from the last signoff run
+.PHONY: plots
+plots:
+	python3 doc/plots.py doc

@@ -1,0 +1,47 @@
+cmfb: common-mode loop gain of the gain stage by Tian's probe
+.include benches/fixture.spice
+
+* the core as in frontend_core, with the loop opened between cmfb_out and cmfb_in
+vsup vdd 0 {vdd}
+vpd vpd 0 1.8
+xiref vdd iref iref_source
+xpins vdd 0 t4 t3 t2 t1 t0 trim_pins code=0
+xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vbdac bias_gen
+xsig vdd 0 pad_in a vbcg vbsink cg_input
+xrep vdd 0 pad_rep b vbcg vbsink cg_input
+xcrep pad_rep vpd sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1
+xgain vdd 0 a b gp gn vbtail vcmref cmo cmi gain_stage
+xbufp vdd 0 gp outp vbsf sf_buffer
+xbufn vdd 0 gn outn vbsf sf_buffer
+xdac vdd 0 vbdac en_p[4] en_p[3] en_p[2] en_p[1] en_p[0] en_n[4] en_n[3] en_n[2] en_n[1] en_n[0] gp gn trim_dac
+xdec vdd 0 t4 t3 t2 t1 t0 en_p[4] en_p[3] en_p[2] en_p[1] en_p[0] en_n[4] en_n[3] en_n[2] en_n[1] en_n[0] trim_decoder
+xpd vpd pd pad_in photodiode
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+* probe: voltage in series, current into its positive side
+vprobe cmo cmi dc 0 ac 1
+iprobe 0 cmo dc 0 ac 0
+
+.control
+set num_threads=1
+save cmo cmi vprobe#branch
+ac dec 40 1e3 1e10
+let va = v(cmo)
+let ia = i(vprobe)
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1e3 1e10
+let loop = -1/(1-1/(2*(ac1.ia*v(cmo) - ac1.va*i(vprobe)) + ac1.va + i(vprobe)))
+let loop_mag = abs(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac unity_hz when loop_mag=1 fall=1
+meas ac unity_deg find loop_deg when loop_mag=1 fall=1
+let dc_gain_db = db(loop_mag[0])
+let phase_margin_deg = 180 + unity_deg
+let unity_mhz = unity_hz/1e6
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "unity_mhz = $&unity_mhz"
+echo "dc_gain_db = $&dc_gain_db"
+.endc
+.end

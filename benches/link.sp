@@ -1,0 +1,45 @@
+link: the macro from a supply ramp, trim code on its pins, 64 bits at 400 Mb/s
+.include spice/dilvex.spice
+.include benches/fixture.spice
+.include build/stim/link.inc
+
+vsup vdd 0 pwl(0 0 1u {vdd})
+vpd vpd 0 1.8
+xiref vdd iref iref_source
+* code -6 takes one binary and one thermometer segment through the decoder
+xpins vdd 0 t4 t3 t2 t1 t0 trim_pins code=-6
+xdut vdd 0 pad_in vpd outp outn iref t4 t3 t2 t1 t0 dilvex
+xpd vpd pd pad_in photodiode
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+* design bias current: a second bias_gen held live by a small current into its core
+xirefdesign vdd irefdesign iref_source
+xdesign vdd 0 irefdesign vbcgd vbsinkd vbtaild vbsfd vcmrefd vbdacd bias_gen
+ikeep vdd xdesign.vbn 0.5u
+xmeterdesign meterdesign vbtaild 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmeterdesign vdd meterdesign 0
+
+* the macro's own bias current, read from its vbtail line by an equal meter
+ecopy vbtailcopy 0 xdut.vbtail 0 1
+xmeterdut meterdut vbtailcopy 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmeterdut vdd meterdut 0
+
+.control
+set num_threads=1
+save outp outn vmeterdesign#branch vmeterdut#branch
+tran 20p 5.67u 4.9u 50p
+meas tran idesign avg vmeterdesign#branch from=5u to=5.5u
+meas tran idut avg vmeterdut#branch from=5u to=5.5u
+let diff = v(outp)-v(outn)
+meas tran dark avg diff from=5u to=5.5u
+let bias_ratio = idut/idesign
+let dark_mv = dark*1000
+echo "bias_ratio = $&bias_ratio"
+echo "dark_mv = $&dark_mv"
+if (bias_ratio < 0.8) | (bias_ratio > 1.25)
+  echo "Error: bias current is $&bias_ratio of its design value"
+end
+wrdata link.txt v(outp)-v(outn)
+.endc
+.end

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second reading of the plan added three cases
+(R1 to R3). Each row gives the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. Rows of signoff/dilvex.toml are named as the configuration names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 34 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - Sinks of L 1 um and 55 um2 give 8.6 to 9.3 mV sigma at the output. The term is gm_sink dVth,
+       which does not track the DAC over temperature, so a code set at 27 C and held at -40 C can
+       miss 6 mV at ss.
+     - serious
+     - Sinks of W 150 um L 3 um (450 um2), and 418 Ohm of source degeneration, which cuts the dVth
+       term by about 2.6. The trim bench holds the code at -40 C and 85 C at both supply ends.
+     - trim bench, offset_trimmed at every corner, 20 samples
+   * - DR2
+     - The 5 uA mean photocurrent reaches only the signal side and shifts the output by about
+       17 mV, so a zero threshold misreads zeros.
+     - serious
+     - No loop inside the macro yet, since the limiting amplifier's offset loop removes the shift.
+       The link bench slices at the mean of the settled levels and prints dc_shift_mv.
+     - link bench, function_typical and function, dc_shift_mv
+   * - DR3
+     - Flicker noise left out of the budget: sinks at L 1 um alone add about 157 nA.
+     - serious
+     - The noise bench integrates from 1 kHz with the kit's flicker models. Sinks at L 3 um and
+       450 um2 with degeneration; the pair at W 64 um L 0.5 um.
+     - noise bench, noise at every corner
+   * - DR4
+     - Faults aimed at benches with mismatch samples rerun 60 simulations each, and CI overruns.
+     - serious
+     - Trim and psrr run one ngspice session a sample (pipe mode, alterparam and reset keep the
+       sample). The planted fault is aimed at the cmfb bench. CI wall time is recorded in the README.
+     - faults check; README, CI time
+   * - DR5
+     - Sink saturation checked at the wrong corner; at ff, 85 C its Vov is largest.
+     - minor
+     - Pad level near 0.66 V, checked at every corner and at the crossings.
+     - oppoint bench, pad_level row; make crossings
+   * - DR6
+     - The beta-multiplier current spreads 0.5 to 1.9 times, so the R_D drop moves 0.25 to 0.65 V.
+     - minor
+     - vcmref tracks the natural drop (13 units drawn as R_D carry a copy of I_b), so the
+       correction pfets carry about 2 I_b at every corner. The measured spread of I_b is 0.68 to
+       1.45 times.
+     - cmfb and ac rows at every corner
+   * - DR7
+     - Node a carries the pair's Cgs and Miller capacitance, about 245 fF, so its pole is near
+       650 MHz.
+     - minor
+     - Budget corrected. With the larger pair the bandwidth is 367 to 437 MHz.
+     - ac bench, bandwidth
+   * - DR8
+     - CMFB sense and correction devices load R_D, so A_d falls to 3.6 to 3.8.
+     - minor
+     - Sense resistors of about 21 kOhm, correction pfets of W 96 um L 1 um in saturation; the
+       transimpedance is 71.0 dBOhm at ff.
+     - ac bench, transimpedance at ff
+   * - DR9
+     - The LSB tracks R_D, so the range at ff is about +-51 mV.
+     - minor
+     - Stated in the datasheet. The pre-trim offset is printed.
+     - trim bench, offset_untrimmed
+   * - DR10
+     - A start-up figure judged against the run's own final current passes a dead bias, and a failed
+       operating point can leave the bias dead while the trim bench reads a near-zero offset.
+     - serious
+     - The startup bench takes its design current from a second bias_gen kicked by the bench and
+       counts from vdd at 95%. The trim, psrr and link benches compare the macro's bias current with
+       a second bias_gen held live by 0.5 uA and fail outside 0.8 to 1.25 of it.
+     - startup bench; trim, psrr and link benches
+   * - DR11
+     - The replica MIM follows the cap corner while the photodiode stays 0.3 pF, so ripple on vpd
+       reaches the output differentially.
+     - serious
+     - The binding row disturbs vdd with vpd clean. The psrr bench also prints gain_vpd_vv with vpd
+       tied to vdd, with no limit: up to 0.05 V/V at tt and 0.25 V/V at ss.
+     - psrr bench, gain_vpd_vv
+   * - DR12
+     - At 85 C, 1.71 V a pad at 0.40 V leaves the sink at the edge of saturation.
+     - minor
+     - As DR5; the degenerated sink keeps at least 0.39 V across it.
+     - oppoint bench, sink_vds_v; make crossings
+   * - R1
+     - The psrr bench runs code 0. At code +15 every steered segment hangs on one output, and supply
+       ripple on the steering gates reaches that output alone.
+     - serious
+     - The steering gates run from a filtered rail inside trim_dac. The psrr bench trims each
+       sample and takes the worst of its trimmed code, -15 and +15. That run found two more paths,
+       ripple on vbdac (its feed is now cascoded) and the correction pfets near triode when the
+       outputs sit 84 mV apart (now W 96 um).
+     - psrr bench, supply_rejection; dac bench, dac_psrr_ua_per_v
+   * - R2
+     - Transimpedance, bandwidth and supply rejection are required on the extracted core, but a
+       schematic with equal wire loads can pass them.
+     - serious
+     - Not built yet: the core is not drawn. Its kind analog configuration and the extracted netlist
+       in ac and psrr are listed in signoff/pending, and every figure says it is from the schematic.
+     - signoff/pending, key extracted
+   * - R3
+     - No bench checks the upper DAC segments, the LSB or the range; two swapped segment enables
+       would pass every row.
+     - serious
+     - The dac bench sweeps all 32 codes through the decoder netlist at every corner, with no
+       mismatch, and fails on any step off one unit, on -16 unlike -15, or an LSB or full scale off
+       plan. Swapping two decoder outputs gave 12 bad steps.
+     - dac bench; dac_steps, dac_lsb and dac_full_scale rows

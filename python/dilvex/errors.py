@@ -1,0 +1,10 @@
+class DilvexError(Exception):
+    pass
+
+
+class TrimError(DilvexError):
+    pass
+
+
+class WaveformError(DilvexError):
+    pass

@@ -1,0 +1,11 @@
+* frontend_core: signal and replica input stages, replica MIM, gain stage
+
+.subckt frontend_core vdd vss pad_in vpd gp gn vbcg vbsink vbtail vcmref
+xsig vdd vss pad_in a vbcg vbsink cg_input
+xrep vdd vss pad_rep b vbcg vbsink cg_input
+
+* stands in for the photodiode capacitance on the replica side
+xcrep pad_rep vpd sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
+
+xgain vdd vss a b gp gn vbtail vcmref cmfb cmfb gain_stage
+.ends frontend_core

@@ -1,0 +1,668 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lvt W 10u L 2u: headroom at ss, 1.71 V,
+L 2u for low supply sensitivity} 240 -590 0 0 0.2 0.2 {}
+T {mirror pair with MP3} 580 -590 0 0 0.2 0.2 {}
+T {W 4u L 1u: core unit, same density
+as the vbtail and vbsf users} 240 -330 0 0 0.2 0.2 {}
+T {W 16u nf 4: four MN1 units, K = 4} 580 -330 0 0 0.2 0.2 {}
+T {W 1.41u L 19u: R_s about 4.7k,
+I_b near 20 uA at tt} 580 -70 0 0 0.2 0.2 {}
+T {copy of MP4 at I_b} 920 -590 0 0 0.2 0.2 {}
+T {W 4u L 1u: vbtail reference,
+tail W 120u L 1u is 30 units} 920 -330 0 0 0.2 0.2 {}
+T {copy of MP4 at I_b} 1260 -590 0 0 0.2 0.2 {}
+T {W 4u L 1u: vbsf reference,
+follower sinks W 80u L 1u are 20 units} 1260 -330 0 0 0.2 0.2 {}
+T {wire load estimate} 920 -70 0 0 0.2 0.2 {}
+T {wire load estimate} 1260 -70 0 0 0.2 0.2 {}
+T {W 0.42u L 4u: weak pull-up of x,
+nearly off once vbn is up} 1600 -590 0 0 0.2 0.2 {}
+T {W 1u L 1u: pulls x low
+once the core conducts} 1600 -330 0 0 0.2 0.2 {}
+T {W 1u L 1u: start-up kick,
+vbp into vbn while x is high} 1600 -70 0 0 0.2 0.2 {}
+T {W 2.5u L 3u: vbsink reference,
+sinks W 150u nf 60 L 3u are 60x} 240 190 0 0 0.2 0.2 {}
+T {W 0.69u L 52.1u: 25k, 60x the sink
+degeneration, so the ratio holds} 240 970 0 0 0.2 0.2 {}
+T {W 0.69u L 50u: 24k into about 8 pF
+of sink gates, pole near 1 MHz} 240 450 0 0 0.2 0.2 {}
+T {wire load estimate,
+long line to both sinks} 240 710 0 0 0.2 0.2 {}
+T {W 2.5u L 3u: copy of MR0, 10 uA} 580 190 0 0 0.2 0.2 {}
+T {as RR0} 580 970 0 0 0.2 0.2 {}
+T {cascode of MPD, so MPD sees the
+0.2 V that its copies see} 2280 450 0 0 0.2 0.2 {}
+T {lvt W 40u L 2u: low Vdsat for the vbcg copies,
+which keep only 0.14 V at ss, -40 C, 1.71 V
+and give about 17.5 uA there} 580 450 0 0 0.2 0.2 {}
+T {copy of MPD, 10 uA} 920 190 0 0 0.2 0.2 {}
+T {cascode: holds MPC at 0.2 V so that
+supply ripple stays off vbdac and the DAC} 1940 450 0 0 0.2 0.2 {}
+T {W 0.69u L 41.4u: 20k, 0.2 V
+of cascode bias below np} 1940 710 0 0 0.2 0.2 {}
+T {W 2.5u L 3u: vbdac reference,
+DAC units W 1u L 3u} 920 450 0 0 0.2 0.2 {}
+T {wire load estimate} 920 710 0 0 0.2 0.2 {}
+T {two copies of MPD,
+20 uA into the replica} 1260 190 0 0 0.2 0.2 {}
+T {lvt W 1u L 0.15u: replica, 1/30 of the
+common-gate device at 20 uA} 1260 450 0 0 0.2 0.2 {}
+T {W 0.69u L 62u: about 32k,
+sets the pad level near 0.65 V} 1260 710 0 0 0.2 0.2 {}
+T {MIM 30u x 30u, about 1.8 pF:
+AC ground for the common-gate gates} 1600 450 0 0 0.2 0.2 {}
+T {wire load estimate} 1600 710 0 0 0.2 0.2 {}
+T {W 4u L 1u: copy of MN5, I_b} 1940 -590 0 0 0.2 0.2 {}
+T {RC0 to RC12: 13 units drawn as R_D (W 2.85u L 11u), so vcmref sits
+13/15 of the natural load drop below vdd at every corner
+and the CMFB correction carries about 2 I_b} 2280 -450 0 0 0.2 0.2 {}
+T {wire load estimate} 2280 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -640 0 0 {name=MP3
+W=10
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -670 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -610 0 1 {name=l2 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 280 -640 0 0 {name=l3 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 320 -640 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -640 0 0 {name=MP4
+W=10
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 -670 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 660 -610 0 1 {name=l6 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 620 -640 0 0 {name=l7 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 660 -640 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=MN1
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -410 0 1 {name=l9 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 320 -350 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 -380 0 0 {name=l11 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 320 -380 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -380 0 0 {name=MN2
+W=16
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 -410 0 1 {name=l13 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 660 -350 0 1 {name=l14 sig_type=std_logic lab=ns}
+C {devices/lab_pin.sym} 620 -380 0 0 {name=l15 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 660 -380 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 640 -120 0 0 {name=RS
+W=1.41
+L=19
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 640 -150 0 1 {name=l17 sig_type=std_logic lab=ns}
+C {devices/lab_pin.sym} 640 -90 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -120 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -640 0 0 {name=MP5
+W=10
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 -670 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1000 -610 0 1 {name=l21 sig_type=std_logic lab=vbtail}
+C {devices/lab_pin.sym} 960 -640 0 0 {name=l22 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1000 -640 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 980 -380 0 0 {name=MN5
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 -410 0 1 {name=l24 sig_type=std_logic lab=vbtail}
+C {devices/lab_pin.sym} 1000 -350 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 960 -380 0 0 {name=l26 sig_type=std_logic lab=vbtail}
+C {devices/lab_pin.sym} 1000 -380 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -640 0 0 {name=MP6
+W=10
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 -670 0 1 {name=l28 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1340 -610 0 1 {name=l29 sig_type=std_logic lab=vbsf}
+C {devices/lab_pin.sym} 1300 -640 0 0 {name=l30 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1340 -640 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 -380 0 0 {name=MN6
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 -410 0 1 {name=l32 sig_type=std_logic lab=vbsf}
+C {devices/lab_pin.sym} 1340 -350 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 -380 0 0 {name=l34 sig_type=std_logic lab=vbsf}
+C {devices/lab_pin.sym} 1340 -380 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 980 -120 0 0 {name=CWT
+m=1
+value=50f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 980 -150 0 1 {name=l36 sig_type=std_logic lab=vbtail}
+C {devices/lab_pin.sym} 980 -90 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1320 -120 0 0 {name=CWF
+m=1
+value=50f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1320 -150 0 1 {name=l38 sig_type=std_logic lab=vbsf}
+C {devices/lab_pin.sym} 1320 -90 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -640 0 0 {name=MSP
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 -670 0 1 {name=l40 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 -610 0 1 {name=l41 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1640 -640 0 0 {name=l42 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1680 -640 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -380 0 0 {name=MSN
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 -410 0 1 {name=l44 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1680 -350 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 -380 0 0 {name=l46 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1680 -380 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -120 0 0 {name=MSK
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 -150 0 1 {name=l48 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1680 -90 0 1 {name=l49 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1640 -120 0 0 {name=l50 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1680 -120 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 140 0 0 {name=MR0
+W=2.5
+L=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 110 0 1 {name=l52 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l53 sig_type=std_logic lab=nr0}
+C {devices/lab_pin.sym} 280 140 0 0 {name=l54 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 320 140 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 920 0 0 {name=RR0
+W=0.69
+L=52.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 890 0 1 {name=l56 sig_type=std_logic lab=nr0}
+C {devices/lab_pin.sym} 300 950 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 920 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 300 400 0 0 {name=RF
+W=0.69
+L=50
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 300 370 0 1 {name=l59 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 300 430 0 1 {name=l60 sig_type=std_logic lab=vbsink}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 300 660 0 0 {name=CWS
+m=1
+value=50f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 300 630 0 1 {name=l62 sig_type=std_logic lab=vbsink}
+C {devices/lab_pin.sym} 300 690 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 140 0 0 {name=MR1
+W=2.5
+L=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 110 0 1 {name=l64 sig_type=std_logic lab=npc}
+C {devices/lab_pin.sym} 660 170 0 1 {name=l65 sig_type=std_logic lab=nr1}
+C {devices/lab_pin.sym} 620 140 0 0 {name=l66 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 660 140 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 640 920 0 0 {name=RR1
+W=0.69
+L=52.1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 640 890 0 1 {name=l68 sig_type=std_logic lab=nr1}
+C {devices/lab_pin.sym} 640 950 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 920 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 400 0 0 {name=MPDC
+W=40
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 370 0 1 {name=l71 sig_type=std_logic lab=nd1}
+C {devices/lab_pin.sym} 2360 430 0 1 {name=l72 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 2320 400 0 0 {name=l73 sig_type=std_logic lab=npc}
+C {devices/lab_pin.sym} 2360 400 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 400 0 0 {name=MPD
+W=40
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 370 0 1 {name=l75 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 660 430 0 1 {name=l76 sig_type=std_logic lab=nd1}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l77 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 660 400 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 140 0 0 {name=MPC
+W=40
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 110 0 1 {name=l79 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1000 170 0 1 {name=l80 sig_type=std_logic lab=ndc}
+C {devices/lab_pin.sym} 960 140 0 0 {name=l81 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 1000 140 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 400 0 0 {name=MPCC
+W=40
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 370 0 1 {name=l83 sig_type=std_logic lab=ndc}
+C {devices/lab_pin.sym} 2020 430 0 1 {name=l84 sig_type=std_logic lab=vbdac}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l85 sig_type=std_logic lab=npc}
+C {devices/lab_pin.sym} 2020 400 0 1 {name=l86 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 2000 660 0 0 {name=RCAS
+W=0.69
+L=41.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2000 630 0 1 {name=l87 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 2000 690 0 1 {name=l88 sig_type=std_logic lab=npc}
+C {devices/lab_pin.sym} 1980 660 0 0 {name=l89 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 400 0 0 {name=MND
+W=2.5
+L=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 370 0 1 {name=l90 sig_type=std_logic lab=vbdac}
+C {devices/lab_pin.sym} 1000 430 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 960 400 0 0 {name=l92 sig_type=std_logic lab=vbdac}
+C {devices/lab_pin.sym} 1000 400 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 980 660 0 0 {name=CWD
+m=1
+value=50f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 980 630 0 1 {name=l94 sig_type=std_logic lab=vbdac}
+C {devices/lab_pin.sym} 980 690 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 140 0 0 {name=MPG[1:0]
+W=40
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 110 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1340 170 0 1 {name=l97 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 1300 140 0 0 {name=l98 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 1340 140 0 1 {name=l99 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 400 0 0 {name=MCG
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 370 0 1 {name=l100 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 1340 430 0 1 {name=l101 sig_type=std_logic lab=ncg}
+C {devices/lab_pin.sym} 1300 400 0 0 {name=l102 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 1340 400 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1320 660 0 0 {name=RCG
+W=0.69
+L=62
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1320 630 0 1 {name=l104 sig_type=std_logic lab=ncg}
+C {devices/lab_pin.sym} 1320 690 0 1 {name=l105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 660 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 400 0 0 {name=CCG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1660 370 0 1 {name=l107 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 1660 430 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1660 660 0 0 {name=CWG
+m=1
+value=50f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1660 630 0 1 {name=l109 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 1660 690 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -640 0 0 {name=MN7
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 -670 0 1 {name=l111 sig_type=std_logic lab=vcmref}
+C {devices/lab_pin.sym} 2020 -610 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 -640 0 0 {name=l113 sig_type=std_logic lab=vbtail}
+C {devices/lab_pin.sym} 2020 -640 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2340 -540 0 0 {name=RC0
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2340 -570 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2340 -510 0 1 {name=l116 sig_type=std_logic lab=cm1}
+C {devices/lab_pin.sym} 2320 -540 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2440 -540 0 0 {name=RC1
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2440 -570 0 1 {name=l118 sig_type=std_logic lab=cm1}
+C {devices/lab_pin.sym} 2440 -510 0 1 {name=l119 sig_type=std_logic lab=cm2}
+C {devices/lab_pin.sym} 2420 -540 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2540 -540 0 0 {name=RC2
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2540 -570 0 1 {name=l121 sig_type=std_logic lab=cm2}
+C {devices/lab_pin.sym} 2540 -510 0 1 {name=l122 sig_type=std_logic lab=cm3}
+C {devices/lab_pin.sym} 2520 -540 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2640 -540 0 0 {name=RC3
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2640 -570 0 1 {name=l124 sig_type=std_logic lab=cm3}
+C {devices/lab_pin.sym} 2640 -510 0 1 {name=l125 sig_type=std_logic lab=cm4}
+C {devices/lab_pin.sym} 2620 -540 0 0 {name=l126 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2740 -540 0 0 {name=RC4
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2740 -570 0 1 {name=l127 sig_type=std_logic lab=cm4}
+C {devices/lab_pin.sym} 2740 -510 0 1 {name=l128 sig_type=std_logic lab=cm5}
+C {devices/lab_pin.sym} 2720 -540 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2840 -540 0 0 {name=RC5
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2840 -570 0 1 {name=l130 sig_type=std_logic lab=cm5}
+C {devices/lab_pin.sym} 2840 -510 0 1 {name=l131 sig_type=std_logic lab=cm6}
+C {devices/lab_pin.sym} 2820 -540 0 0 {name=l132 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2940 -540 0 0 {name=RC6
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2940 -570 0 1 {name=l133 sig_type=std_logic lab=cm6}
+C {devices/lab_pin.sym} 2940 -510 0 1 {name=l134 sig_type=std_logic lab=cm7}
+C {devices/lab_pin.sym} 2920 -540 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3040 -540 0 0 {name=RC7
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3040 -570 0 1 {name=l136 sig_type=std_logic lab=cm7}
+C {devices/lab_pin.sym} 3040 -510 0 1 {name=l137 sig_type=std_logic lab=cm8}
+C {devices/lab_pin.sym} 3020 -540 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3140 -540 0 0 {name=RC8
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3140 -570 0 1 {name=l139 sig_type=std_logic lab=cm8}
+C {devices/lab_pin.sym} 3140 -510 0 1 {name=l140 sig_type=std_logic lab=cm9}
+C {devices/lab_pin.sym} 3120 -540 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3240 -540 0 0 {name=RC9
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3240 -570 0 1 {name=l142 sig_type=std_logic lab=cm9}
+C {devices/lab_pin.sym} 3240 -510 0 1 {name=l143 sig_type=std_logic lab=cm10}
+C {devices/lab_pin.sym} 3220 -540 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3340 -540 0 0 {name=RC10
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3340 -570 0 1 {name=l145 sig_type=std_logic lab=cm10}
+C {devices/lab_pin.sym} 3340 -510 0 1 {name=l146 sig_type=std_logic lab=cm11}
+C {devices/lab_pin.sym} 3320 -540 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3440 -540 0 0 {name=RC11
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3440 -570 0 1 {name=l148 sig_type=std_logic lab=cm11}
+C {devices/lab_pin.sym} 3440 -510 0 1 {name=l149 sig_type=std_logic lab=cm12}
+C {devices/lab_pin.sym} 3420 -540 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3540 -540 0 0 {name=RC12
+W=2.85
+L=11
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3540 -570 0 1 {name=l151 sig_type=std_logic lab=cm12}
+C {devices/lab_pin.sym} 3540 -510 0 1 {name=l152 sig_type=std_logic lab=vcmref}
+C {devices/lab_pin.sym} 3520 -540 0 0 {name=l153 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2340 -120 0 0 {name=CWC
+m=1
+value=50f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2340 -150 0 1 {name=l154 sig_type=std_logic lab=vcmref}
+C {devices/lab_pin.sym} 2340 -90 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} 40 -700 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 40 -670 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} 40 -640 0 0 {name=p3 lab=iref}
+C {devices/opin.sym} 40 -610 0 0 {name=p4 lab=vbcg}
+C {devices/opin.sym} 40 -580 0 0 {name=p5 lab=vbsink}
+C {devices/opin.sym} 40 -550 0 0 {name=p6 lab=vbtail}
+C {devices/opin.sym} 40 -520 0 0 {name=p7 lab=vbsf}
+C {devices/opin.sym} 40 -490 0 0 {name=p8 lab=vcmref}
+C {devices/opin.sym} 40 -460 0 0 {name=p9 lab=vbdac}

@@ -1,0 +1,119 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/res_high_po.sym} 400 -620 0 0 {name=RL
+W=5.73
+L=16.4
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+T {R_L 1.0k: W 5.73u and 94 um2 hold its match to 0.2%, since I_sink dR_L leads the offset} 430 -630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -480 0 0 {name=MCG
+W=30
+L=0.15
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {common gate, 0.6 mA at gm/Id near 12: 1/(gm+gmb) near 125 Ohm; lvt keeps vbcg below vdd - 0.3 V at ss} 440 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=MSINK
+W=150
+L=3
+nf=60
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {sink 60x the vbsink reference in 2.5u fingers, 450 um2: L 3u and area hold flicker and dVth down} 440 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -180 0 0 {name=RS1
+W=5.73
+L=13.5
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+T {two 836 Ohm in parallel, 418 Ohm and 0.25 V of degeneration: sink noise near 4kT/R_S; 155 um2 for match} 430 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 -180 0 0 {name=RS2
+W=5.73
+L=13.5
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {sky130_fd_pr/diode.sym} 700 -300 0 0 {name=DN
+model=diode_pw2nd_05v5
+area=40
+perim=26
+spiceprefix=X
+}
+T {ESD to vss, 40 um2} 730 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -480 0 0 {name=MESD
+W=40
+L=0.5
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {ESD to vdd: gate-tied pfet, its drain junction is the up diode; the kit's pd2nw diode model drifts in transient} 760 -490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 -300 0 0 {name=CPAD
+m=1
+value=100f
+footprint=1206
+device="ceramic capacitor"
+}
+T {estimated pad and bond metal} 930 -310 0 0 0.2 0.2 {}
+C {devices/iopin.sym} 40 -280 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} 40 -240 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} 40 -200 0 0 {name=p3 lab=pad}
+C {devices/opin.sym} 40 -160 0 0 {name=p4 lab=out}
+C {devices/ipin.sym} 40 -120 0 0 {name=p5 lab=vbcg}
+C {devices/ipin.sym} 40 -80 0 0 {name=p6 lab=vbsink}
+C {devices/lab_pin.sym} 400 -650 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -590 0 1 {name=l2 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 380 -620 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 -510 0 1 {name=l4 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 360 -480 0 0 {name=l5 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 400 -450 0 1 {name=l6 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 400 -480 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 -330 0 1 {name=l8 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 360 -300 0 0 {name=l9 sig_type=std_logic lab=vbsink}
+C {devices/lab_pin.sym} 400 -270 0 1 {name=l10 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 400 -300 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 -210 0 1 {name=l12 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 400 -150 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 -180 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -210 0 1 {name=l15 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 520 -150 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 -180 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 700 -330 0 1 {name=l18 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 700 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 -450 0 1 {name=l20 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 680 -480 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 -510 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 720 -480 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 900 -330 0 1 {name=l24 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 900 -270 0 1 {name=l25 sig_type=std_logic lab=vss}
