@@ -16,6 +16,8 @@ xbufn vdd 0 gn outn vbsf sf_buffer
 xdac vdd 0 vbdac en_p[4] en_p[3] en_p[2] en_p[1] en_p[0] en_n[4] en_n[3] en_n[2] en_n[1] en_n[0] gp gn trim_dac
 xdec vdd 0 t4 t3 t2 t1 t0 en_p[4] en_p[3] en_p[2] en_p[1] en_p[0] en_n[4] en_n[3] en_n[2] en_n[1] en_n[0] trim_decoder
 xpd vpd pd pad_in photodiode
+xpadin pad_in ring_pad
+xpadrep pad_rep ring_pad
 cloadp outp 0 150f
 cloadn outn 0 150f
 

@@ -9,6 +9,12 @@ lbond wire bond 1n
 rbond bond pad 0.126
 .ends photodiode
 
+* bond pad of the chip's ring with its route to the macro pin, the same on pad_in and pad_rep;
+* route adds the capacitance of a longer route on one pin
+.subckt ring_pad pin route=0
+cpad pin 0 {100f + route}
+.ends ring_pad
+
 * reference current from a mirror with 5 MOhm output resistance
 .subckt iref_source vdd out
 iref vdd out dc 10u

@@ -7,8 +7,10 @@ vsup vdd 0 {vdd}
 vpd vpd 0 1.8
 xiref vdd iref iref_source
 xpins vdd 0 t4 t3 t2 t1 t0 trim_pins code=0
-xdut vdd 0 pad_in vpd outp outn iref t4 t3 t2 t1 t0 dilvex
+xdut vdd 0 pad_in pad_rep vpd outp outn iref t4 t3 t2 t1 t0 dilvex
 xpd vpd pd pad_in photodiode
+xpadin pad_in ring_pad
+xpadrep pad_rep ring_pad
 iph vpd pd dc 0
 cloadp outp 0 150f
 cloadn outn 0 150f
@@ -16,9 +18,9 @@ cloadn outn 0 150f
 .control
 set num_threads=1
 op
-let pad_v = min(v(pad_in), v(xdut.xcore.pad_rep))
+let pad_v = min(v(pad_in), v(pad_rep))
 * sink drain above its degenerated source
-let sink_vds_v = min(v(pad_in) - v(xdut.xcore.xsig.src), v(xdut.xcore.pad_rep) - v(xdut.xcore.xrep.src))
+let sink_vds_v = min(v(pad_in) - v(xdut.xcore.xsig.src), v(pad_rep) - v(xdut.xcore.xrep.src))
 let cg_vds_v = v(xdut.xcore.a) - v(pad_in)
 let tail_v = v(xdut.xcore.xgain.tail)
 let pfet_vsd_v = v(vdd) - max(v(xdut.gp), v(xdut.gn))

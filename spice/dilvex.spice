@@ -2,8 +2,8 @@
 
 .include frontend_core.spice
 
-.subckt dilvex vdd vss pad_in vpd outp outn iref trim[4] trim[3] trim[2] trim[1] trim[0]
-xcore vdd vss pad_in vpd gp gn vbcg vbsink vbtail vcmref frontend_core
+.subckt dilvex vdd vss pad_in pad_rep vpd outp outn iref trim[4] trim[3] trim[2] trim[1] trim[0]
+xcore vdd vss pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref frontend_core
 xbufp vdd vss gp outp vbsf sf_buffer
 xbufn vdd vss gn outn vbsf sf_buffer
 xbias vdd vss iref vbcg vbsink vbtail vbsf vcmref vbdac bias_gen

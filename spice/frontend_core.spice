@@ -1,6 +1,6 @@
 * frontend_core: signal and replica input stages, replica MIM, gain stage
 
-.subckt frontend_core vdd vss pad_in vpd gp gn vbcg vbsink vbtail vcmref
+.subckt frontend_core vdd vss pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref
 xsig vdd vss pad_in a vbcg vbsink cg_input
 xrep vdd vss pad_rep b vbcg vbsink cg_input
 

@@ -79,13 +79,6 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {ESD to vdd: gate-tied pfet, its drain junction is the up diode; the kit's pd2nw diode model drifts in transient} 760 -490 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 -300 0 0 {name=CPAD
-m=1
-value=100f
-footprint=1206
-device="ceramic capacitor"
-}
-T {estimated pad and bond metal} 930 -310 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -280 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -240 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 40 -200 0 0 {name=p3 lab=pad}
@@ -115,5 +108,3 @@ C {devices/lab_pin.sym} 720 -450 0 1 {name=l20 sig_type=std_logic lab=pad}
 C {devices/lab_pin.sym} 680 -480 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 -510 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 -480 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 900 -330 0 1 {name=l24 sig_type=std_logic lab=pad}
-C {devices/lab_pin.sym} 900 -270 0 1 {name=l25 sig_type=std_logic lab=vss}
