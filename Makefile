@@ -1,11 +1,11 @@
-CELLS := cg_input gain_stage sf_buffer bias_gen trim_dac
+CELLS := cg_input gain_stage sf_buffer bias_gen trim_reference trim_dac
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists stimuli clean
+.PHONY: all netlists core layout stimuli clean
 
-all: netlists stimuli
+all: netlists core layout stimuli
 
 netlists: $(NETLISTS)
 
@@ -13,6 +13,23 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || (echo "xschem gave no subcircuit for $*"; rm -f $@; exit 1)
+
+# the drawn core's schematic for LVS: frontend_core with the cells it holds
+core: build/core/frontend_core.spice
+
+build/core/frontend_core.spice: build/xschem/cg_input.spice build/xschem/gain_stage.spice spice/frontend_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# the drawn core, by its Magic script
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/frontend_core.mag
+
+build/layout/frontend_core.mag build/layout/frontend_core.gds &: layout/frontend_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/frontend_core.tcl < /dev/null > frontend_core.log 2>&1
+	@test -s build/layout/frontend_core.mag || (echo "magic drew no frontend_core, see build/layout/frontend_core.log"; exit 1)
 
 stimuli: build/stim/eye.inc
 
@@ -49,14 +66,16 @@ build/logic/trim_decoder_gates.vvp: tests/logic/trim_decoder_tb.sv build/logic/t
 check-logic: $(LOGIC_SIMS)
 	@for sim in $(LOGIC_SIMS); do echo "$$sim"; vvp -n $$sim || exit 1; done
 
-# the shortest bench at the crossings of the ranges, outside CI
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_hot,ff_hot_low,ff_cold,tt_rhigh,tt_rlow,ss_rlow,ff_rhigh
+CROSSING_BENCHES := oppoint ac cmfb startup dac range refloop
+
 .PHONY: crossings
 crossings: all
-	signoff sim signoff/dilvex.toml oppoint --corner ss --at temp=85
-	signoff sim signoff/dilvex.toml oppoint --corner ff --at vdd=1.71
-	signoff sim signoff/dilvex.toml oppoint --corner ff --at temp=-40
+	signoff sim signoff/crossings/dilvex_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
 # plots for the datasheet, from the last signoff run
 .PHONY: plots
 plots:
 	python3 doc/plots.py doc
+	$(PYTHON_EXE) layout/png.py build/layout/frontend_core.gds doc/layout.png

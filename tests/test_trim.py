@@ -92,6 +92,25 @@ def test_offset_beyond_dac_range_fails():
         trim_offset(linear(-100.0, 4.0), tolerance=2.5)
 
 
+@pytest.mark.parametrize("lsb", [3.05, 5.95])
+def test_step_inside_window_trims(lsb):
+    result = trim_offset(linear(13.0, lsb), tolerance=lsb / 2 + 0.1)
+    assert result.code == brute_force(linear(13.0, lsb))
+
+
+@pytest.mark.parametrize("lsb", [2.9, 6.1, 0.4, -2.9])
+def test_step_outside_window_fails(lsb):
+    with pytest.raises(TrimError, match="outside 3 to 6"):
+        trim_offset(linear(13.0, lsb), tolerance=2.5)
+
+
+def test_step_window_is_the_callers():
+    result = trim_offset(linear(2.0, 1.0), tolerance=0.6, step_window=(0.5, 1.5))
+    assert result.code == 2
+    with pytest.raises(TrimError, match="outside"):
+        trim_offset(linear(13.0, 4.0), tolerance=2.5, step_window=(0.5, 1.5))
+
+
 def test_dead_dac_fails():
     with pytest.raises(TrimError):
         trim_offset(lambda code: 5.0, tolerance=2.5)

@@ -4,14 +4,22 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_high_po.sym} 400 -620 0 0 {name=RL
+C {sky130_fd_pr/res_high_po.sym} 400 -720 0 0 {name=RL1
 W=5.73
-L=16.4
-model=res_high_po
+L=7.56
+model=res_high_po_5p73
 spiceprefix=X
 mult=1
 }
-T {R_L 1.0k: W 5.73u and 94 um2 hold its match to 0.2%, since I_sink dR_L leads the offset} 430 -630 0 0 0.2 0.2 {}
+T {R_L 1.0k: W 5.73u and 94 um2 hold its match to 0.2%, since I_sink dR_L leads the offset} 430 -730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -620 0 0 {name=RL2
+W=5.73
+L=7.56
+model=res_high_po_5p73
+spiceprefix=X
+mult=1
+}
+T {two series halves for the cross-coupled quad; 7.56u a half, not 8.2u, for the second pair of end contacts; 1.0k in all} 430 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -480 0 0 {name=MCG
 W=30
 L=0.15
@@ -27,10 +35,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {common gate, 0.6 mA at gm/Id near 12: 1/(gm+gmb) near 125 Ohm; lvt keeps vbcg below vdd - 0.3 V at ss} 440 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=MSINK
-W=150
+C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=MSINK1
+W=75
 L=3
-nf=60
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -41,30 +49,46 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {sink 60x the vbsink reference in 2.5u fingers, 450 um2: L 3u and area hold flicker and dVth down} 440 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -300 0 0 {name=MSINK2
+W=75
+L=3
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {sink 60x the vbsink reference in 2.5u fingers, 450 um2: L 3u and area hold flicker and dVth down} 580 -320 0 0 0.2 0.2 {}
+T {two halves of 30 fingers for the cross-coupled quad} 580 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -180 0 0 {name=RS1
 W=5.73
 L=13.5
-model=res_high_po
+model=res_high_po_5p73
 spiceprefix=X
 mult=1
 }
-T {two 836 Ohm in parallel, 418 Ohm and 0.25 V of degeneration: sink noise near 4kT/R_S; 155 um2 for match} 430 -190 0 0 0.2 0.2 {}
+T {two 836 Ohm in parallel, 418 Ohm and 0.25 V of degeneration: sink noise near 4kT/R_S; 155 um2 for match} 580 -190 0 0 0.2 0.2 {}
+T {res_high_po_5p73 here and in R_L: the name the 5.73u layout extracts to, with the same model} 580 -165 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 -180 0 0 {name=RS2
 W=5.73
 L=13.5
-model=res_high_po
+model=res_high_po_5p73
 spiceprefix=X
 mult=1
 }
-C {sky130_fd_pr/diode.sym} 700 -300 0 0 {name=DN
+C {sky130_fd_pr/diode.sym} 1100 -300 0 0 {name=DN
 model=diode_pw2nd_05v5
 area=40
 perim=26
 spiceprefix=X
 }
-T {ESD to vss, 40 um2} 730 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -480 0 0 {name=MESD
+T {ESD to vss, 40 um2, drawn 5u x 8u} 1130 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -480 0 0 {name=MESD
 W=40
 L=0.5
 nf=4
@@ -78,14 +102,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {ESD to vdd: gate-tied pfet, its drain junction is the up diode; the kit's pd2nw diode model drifts in transient} 760 -490 0 0 0.2 0.2 {}
+T {ESD to vdd: gate-tied pfet, its drain junction is the up diode; the kit's pd2nw diode model drifts in transient} 1160 -490 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -280 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -240 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 40 -200 0 0 {name=p3 lab=pad}
 C {devices/opin.sym} 40 -160 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} 40 -120 0 0 {name=p5 lab=vbcg}
 C {devices/ipin.sym} 40 -80 0 0 {name=p6 lab=vbsink}
-C {devices/lab_pin.sym} 400 -650 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -750 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -690 0 1 {name=l24 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 380 -720 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 -650 0 1 {name=l26 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 400 -590 0 1 {name=l2 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 380 -620 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 -510 0 1 {name=l4 sig_type=std_logic lab=out}
@@ -102,9 +129,13 @@ C {devices/lab_pin.sym} 380 -180 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -210 0 1 {name=l15 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 520 -150 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -180 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 700 -330 0 1 {name=l18 sig_type=std_logic lab=pad}
-C {devices/lab_pin.sym} 700 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 720 -450 0 1 {name=l20 sig_type=std_logic lab=pad}
-C {devices/lab_pin.sym} 680 -480 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 -510 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 720 -480 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 -330 0 1 {name=l18 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 1100 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -450 0 1 {name=l20 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 1080 -480 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 -510 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 -480 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 -330 0 1 {name=l27 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 500 -300 0 0 {name=l28 sig_type=std_logic lab=vbsink}
+C {devices/lab_pin.sym} 540 -270 0 1 {name=l29 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 540 -300 0 1 {name=l30 sig_type=std_logic lab=vss}

@@ -7,6 +7,9 @@ from dilvex.errors import TrimError
 LOWEST_CODE = -15
 HIGHEST_CODE = 15
 
+# output step of one code, mV; the macro is built for 4.0 to 5.0
+STEP_WINDOW = (3.0, 6.0)
+
 
 @dataclass
 class TrimResult:
@@ -27,7 +30,8 @@ def checked_offset(code, value):
     return value
 
 
-def trim_offset(measure, tolerance, probe=8, polarity=1, max_steps=5, range_margin=1.0, repeat_tolerance=None):
+def trim_offset(measure, tolerance, probe=8, polarity=1, max_steps=5, range_margin=1.0, repeat_tolerance=None,
+                step_window=STEP_WINDOW):
     if not tolerance > 0:
         raise TrimError(f"tolerance must be positive, not {tolerance!r}")
     if repeat_tolerance is None:
@@ -49,6 +53,10 @@ def trim_offset(measure, tolerance, probe=8, polarity=1, max_steps=5, range_marg
     slope = (offset_at(second) - before) / second
     if slope == 0:
         raise TrimError(f"offset does not move between codes 0 and {second}")
+    # A dead or runaway DAC reference still moves the offset a little, so the step is held to its window.
+    low, high = step_window
+    if not low <= abs(slope) <= high:
+        raise TrimError(f"step of {abs(slope):.3g} a code between codes 0 and {second}, outside {low:g} to {high:g}")
     solved = -before / slope
     if not LOWEST_CODE - range_margin <= solved <= HIGHEST_CODE + range_margin:
         raise TrimError(f"offset {before:g} needs code {solved:.1f}, beyond the DAC range")
