@@ -6,7 +6,8 @@ vsup vdd 0 {vdd}
 vpd vpd 0 1.8
 xiref vdd iref iref_source
 xpins vdd 0 t4 t3 t2 t1 t0 trim_pins code=0
-xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vbdac bias_gen
+xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref bias_gen
+xreference vdd 0 vbdac refloop refloop trim_reference
 xsig vdd 0 pad_in a vbcg vbsink cg_input
 xrep vdd 0 pad_rep b vbcg vbsink cg_input
 xcrep pad_rep vpd sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1

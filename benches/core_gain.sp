@@ -5,7 +5,7 @@ core_gain: differential gain of the drawn core from a current into pad_in, loade
 vsup vdd 0 {vdd}
 vpd vpd 0 1.8
 xiref vdd iref iref_source
-xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vbdac bias_gen
+xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref bias_gen
 xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref frontend_core
 xbufp vdd 0 gp outp vbsf sf_buffer
 xbufn vdd 0 gn outn vbsf sf_buffer

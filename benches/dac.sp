@@ -17,8 +17,16 @@ xdecoder vdd 0 trim4 trim3 trim2 trim1 trim0
 vsense_dump vdd vdd_dac 0
 xdac vdd_dac 0 vbdac en_p4 en_p3 en_p2 en_p1 en_p0 en_n4 en_n3 en_n2 en_n1 en_n0 dac_p dac_n trim_dac
 
-xiref vdd iref iref_source
-xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vbdac bias_gen
+* the unit reference with its loop closed, as in the macro
+xref vdd 0 vbdac refloop refloop trim_reference
+
+* planned unit: a copy of one diode unit, gate and drain at vbdac
+ecopy vbdaccopy 0 vbdac 0 1
+xmeter meter vbdaccopy 0 0 sky130_fd_pr__nfet_01v8 L=4.5 W=1.5 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+vmeter vbdaccopy meter 0
 
 * gain stage outputs: load from vdd and the pair current, about vdd - 0.2 V
 rload_p vdd out_p 1.2k
@@ -28,10 +36,14 @@ ipair_n out_n 0 150u
 vsense_p out_p dac_p 0
 vsense_n out_n dac_n 0
 
-* second copy on a bench diode fed an ideal 10 uA, for the dac's own supply rejection
+* second copy on a bench diode of two units fed an ideal current, for the dac's own supply rejection
 xdac_own vdd 0 vbdac_own en_p4 en_p3 en_p2 en_p1 en_p0 en_n4 en_n3 en_n2 en_n1 en_n0 own_dac_p own_dac_n trim_dac
-iref_own vdd vbdac_own 10u
-xdiode_own vbdac_own vbdac_own 0 0 sky130_fd_pr__nfet_01v8 L=3 W=2.5 nf=1
+iref_own vdd vbdac_own 8.5u
+xdiode_own0 vbdac_own vbdac_own 0 0 sky130_fd_pr__nfet_01v8 L=4.5 W=1.5 nf=1
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+xdiode_own1 vbdac_own vbdac_own 0 0 sky130_fd_pr__nfet_01v8 L=4.5 W=1.5 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
@@ -42,13 +54,16 @@ ipair_own_n own_n 0 150u
 vsense_own_p own_p own_dac_p 0
 vsense_own_n own_n own_dac_n 0
 
-.save i(vsense_p) i(vsense_n) i(vsense_dump) i(vsense_own_p) i(vsense_own_n)
+.save i(vsense_p) i(vsense_n) i(vsense_dump) i(vsense_own_p) i(vsense_own_n) i(vmeter)
 
 .control
 set num_threads=1
 let supply = @vdd[dc]
-* design unit: 0.4 of iref
-let unit_design = 10u * 0.4
+* planned unit: the reference's diode current a unit, which follows 1/R_D
+let unit_design = 0
+op
+let const.unit_design = i(vmeter)
+destroy $curplot
 let differential = vector(32) * 0
 let total = vector(32) * 0
 
@@ -104,9 +119,10 @@ echo "dac_zero_code_ua = $&zero_ua"
 echo "dac_total_ua = $&total_ua"
 echo "dac_sanity_failures = $&sanity_failures"
 
-* supply to differential current at -15, 0 and +15, with bias_gen and on the bench diode
+* supply to differential current at -15, 0 and +15, with the reference and on the bench diode
 let psrr = vector(3) * 0
 let psrr_own = vector(3) * 0
+let psrr_reference = vector(3) * 0
 let codes = vector(3) * 15 - 15
 let points = vector(3) * 0
 let index = 0
@@ -120,6 +136,7 @@ while index < 3
   ac dec 20 1meg 300meg
   let const.psrr[index] = vecmax(mag(i(vsense_p) - i(vsense_n)))
   let const.psrr_own[index] = vecmax(mag(i(vsense_own_p) - i(vsense_own_n)))
+  let const.psrr_reference[index] = vecmax(mag(i(vsense_p) - i(vsense_n) - i(vsense_own_p) + i(vsense_own_n)))
   let const.points[index] = length(frequency)
   destroy $curplot
   let index = index + 1
@@ -130,12 +147,17 @@ let psrr_zero = psrr[1] * 1e6
 let psrr_positive = psrr[2] * 1e6
 let psrr_worst = vecmax(psrr) * 1e6
 let psrr_own_worst = vecmax(psrr_own) * 1e6
+* the reference's share at full code, as a fraction of the full-scale current per volt
+let reference_pct = 100 * max(psrr_reference[0], psrr_reference[2]) / (15 * unit_design)
+let unit_ua = unit_design * 1e6
 let short_sweeps = (points[0] lt 40) + (points[1] lt 40) + (points[2] lt 40)
 echo "dac_psrr_minus15_ua_per_v = $&psrr_negative"
 echo "dac_psrr_zero_ua_per_v = $&psrr_zero"
 echo "dac_psrr_plus15_ua_per_v = $&psrr_positive"
 echo "dac_psrr_ua_per_v = $&psrr_worst"
 echo "dac_own_psrr_ua_per_v = $&psrr_own_worst"
+echo "dac_reference_pct_per_v = $&reference_pct"
+echo "dac_unit_design_ua = $&unit_ua"
 echo "dac_short_sweeps = $&short_sweeps"
 .endc
 

@@ -15,16 +15,17 @@ xpadrep pad_rep ring_pad
 cloadp outp 0 150f
 cloadn outn 0 150f
 
-* design bias current: a second bias_gen held live by a small current into its core
+* design bias current: a second bias_gen held live by a small current into its core,
+* read by a meter equal to its vbtail reference; 0.1 uA moves its current by under 1%
 xirefdesign vdd irefdesign iref_source
-xdesign vdd 0 irefdesign vbcgd vbsinkd vbtaild vbsfd vcmrefd vbdacd bias_gen
-ikeep vdd xdesign.vbn 0.5u
-xmeterdesign meterdesign vbtaild 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdesign vdd 0 irefdesign vbcgd vbsinkd vbtaild vbsfd vcmrefd bias_gen
+ikeep vdd xdesign.vbn 0.1u
+xmeterdesign meterdesign vbtaild 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 vmeterdesign vdd meterdesign 0
 
-* the macro's own bias current, read from its vbtail line by an equal meter
+* the macro's own bias current, read from its vbtail line by a meter equal to the vbtail reference
 ecopy vbtailcopy 0 xdut.vbtail 0 1
-xmeterdut meterdut vbtailcopy 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmeterdut meterdut vbtailcopy 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 vmeterdut vdd meterdut 0
 
 .control

@@ -25,22 +25,23 @@ xiref vdd iref iref_source
 xpins vdd 0 t4 t3 t2 t1 t0 trim_pins code={trim_code}
 xdut vdd 0 pad_in pad_rep vpd outp outn iref t4 t3 t2 t1 t0 dilvex
 xpd vpd pd pad_in photodiode
-xpadin pad_in ring_pad
+xpadin pad_in ring_pad route={pad_route}
 xpadrep pad_rep ring_pad
 iph vpd pd dc 0
 cloadp outp 0 150f
 cloadn outn 0 150f
 
-* design bias current: a second bias_gen held live by a small current into its core
+* design bias current: a second bias_gen held live by a small current into its core,
+* read by a meter equal to its vbtail reference; 0.1 uA moves its current by under 1%
 xirefdesign vdd irefdesign iref_source
-xdesign vdd 0 irefdesign vbcgd vbsinkd vbtaild vbsfd vcmrefd vbdacd bias_gen
-ikeep vdd xdesign.vbn 0.5u
-xmeterdesign meterdesign vbtaild 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdesign vdd 0 irefdesign vbcgd vbsinkd vbtaild vbsfd vcmrefd bias_gen
+ikeep vdd xdesign.vbn 0.1u
+xmeterdesign meterdesign vbtaild 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 vmeterdesign vdd meterdesign 0
 
-* the macro's own bias current, read from its vbtail line by an equal meter
+* the macro's own bias current, read from its vbtail line by a meter equal to the vbtail reference
 ecopy vbtailcopy 0 xdut.vbtail 0 1
-xmeterdut meterdut vbtailcopy 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmeterdut meterdut vbtailcopy 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 vmeterdut vdd meterdut 0
 """
 
@@ -59,6 +60,8 @@ def write_deck(folder, title):
         f".include {netlist}\n"
         f".include {ROOT / 'spice' / 'dilvex.spice'}\n"
         f".include {ROOT / 'benches' / 'fixture.spice'}\n"
+        # a longer chip route on pad_in, set by --at pad_route=20f
+        f".param pad_route={os.environ.get('SIGNOFF_PAD_ROUTE', '0')}\n"
         f"{CIRCUIT}\n.end\n")
     return deck
 

@@ -19,10 +19,10 @@ cloadn outn 0 150f
 set num_threads=1
 op
 let pad_v = min(v(pad_in), v(pad_rep))
-* sink drain above its degenerated source
-let sink_vds_v = min(v(pad_in) - v(xdut.xcore.xsig.src), v(pad_rep) - v(xdut.xcore.xrep.src))
+* sink drain above its degenerated source; inner nets by the extracted core's flat names
+let sink_vds_v = min(v(pad_in) - v(xdut.xcore.xsig_src), v(pad_rep) - v(xdut.xcore.xrep_src))
 let cg_vds_v = v(xdut.xcore.a) - v(pad_in)
-let tail_v = v(xdut.xcore.xgain.tail)
+let tail_v = v(xdut.xcore.xgain_tail)
 let pfet_vsd_v = v(vdd) - max(v(xdut.gp), v(xdut.gn))
 let vbcg_headroom_v = v(vdd) - v(xdut.vbcg)
 let supply_ma = -i(vsup)*1000

@@ -62,7 +62,7 @@ test or run that covers it. Rows of signoff/dilvex.toml are named as the configu
    * - DR8
      - CMFB sense and correction devices load R_D, so A_d falls to 3.6 to 3.8.
      - minor
-     - Sense resistors of about 21 kOhm, correction pfets of W 96 um L 1 um in saturation; the
+     - Sense resistors of about 19 kOhm, correction pfets of W 96 um L 1 um in saturation; the
        transimpedance is 71.0 dBOhm at ff.
      - ac bench, transimpedance at ff
    * - DR9

@@ -4,17 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {lvt W 10u L 2u: headroom at ss, 1.71 V,
-L 2u for low supply sensitivity} 240 -590 0 0 0.2 0.2 {}
+T {lvt W 20u L 4u: headroom at ss, 1.71 V, as W 10u L 2u had;
+80 um2 holds the mirror to about 1% of I_b} 240 -590 0 0 0.2 0.2 {}
 T {mirror pair with MP3} 580 -590 0 0 0.2 0.2 {}
-T {W 4u L 1u: core unit, same density
-as the vbtail and vbsf users} 240 -330 0 0 0.2 0.2 {}
-T {W 16u nf 4: four MN1 units, K = 4} 580 -330 0 0 0.2 0.2 {}
-T {W 1.41u L 19u: R_s about 4.7k,
-I_b near 20 uA at tt} 580 -70 0 0 0.2 0.2 {}
-T {copy of MP4 at I_b} 920 -590 0 0 0.2 0.2 {}
-T {W 4u L 1u: vbtail reference,
-tail W 120u L 1u is 30 units} 920 -330 0 0 0.2 0.2 {}
+T {W 8u L 2u: core unit. Its dVth adds straight to I_b R_s
+(about 95 mV), so L 1u gave 4.5% sigma of I_b} 240 -330 0 0 0.2 0.2 {}
+T {W 32u nf 4: four MN1 units, K = 4} 580 -330 0 0 0.2 0.2 {}
+T {W 1.41u L 17.4u: R_s about 4.3k,
+I_b 21.7 uA at tt as with the L 1u core} 580 -70 0 0 0.2 0.2 {}
+T {four MP4 units, 4 I_b into MN5} 920 -590 0 0 0.2 0.2 {}
+T {W 16u nf 4 L 1u: vbtail reference, four 4u units at I_b each,
+so the tail (30 units), MET and MN7 keep their ratios;
+four units halve its mismatch against its users} 920 -330 0 0 0.2 0.2 {}
 T {copy of MP4 at I_b} 1260 -590 0 0 0.2 0.2 {}
 T {W 4u L 1u: vbsf reference,
 follower sinks W 80u L 1u are 20 units} 1260 -330 0 0 0.2 0.2 {}
@@ -36,19 +37,13 @@ T {wire load estimate,
 long line to both sinks} 240 710 0 0 0.2 0.2 {}
 T {W 2.5u L 3u: copy of MR0, 10 uA} 580 190 0 0 0.2 0.2 {}
 T {as RR0} 580 970 0 0 0.2 0.2 {}
-T {cascode of MPD, so MPD sees the
-0.2 V that its copies see} 2280 450 0 0 0.2 0.2 {}
+T {cascode of MPD, so MPD sees about the
+0.2 V that the vbcg copies keep} 2280 450 0 0 0.2 0.2 {}
 T {lvt W 40u L 2u: low Vdsat for the vbcg copies,
 which keep only 0.14 V at ss, -40 C, 1.71 V
 and give about 17.5 uA there} 580 450 0 0 0.2 0.2 {}
-T {copy of MPD, 10 uA} 920 190 0 0 0.2 0.2 {}
-T {cascode: holds MPC at 0.2 V so that
-supply ripple stays off vbdac and the DAC} 1940 450 0 0 0.2 0.2 {}
 T {W 0.69u L 41.4u: 20k, 0.2 V
 of cascode bias below np} 1940 710 0 0 0.2 0.2 {}
-T {W 2.5u L 3u: vbdac reference,
-DAC units W 1u L 3u} 920 450 0 0 0.2 0.2 {}
-T {wire load estimate} 920 710 0 0 0.2 0.2 {}
 T {two copies of MPD,
 20 uA into the replica} 1260 190 0 0 0.2 0.2 {}
 T {lvt W 1u L 0.15u: replica, 1/30 of the
@@ -59,13 +54,13 @@ T {MIM 30u x 30u, about 1.8 pF:
 AC ground for the common-gate gates} 1600 450 0 0 0.2 0.2 {}
 T {wire load estimate} 1600 710 0 0 0.2 0.2 {}
 T {W 4u L 1u: copy of MN5, I_b} 1940 -590 0 0 0.2 0.2 {}
-T {RC0 to RC12: 13 units drawn as R_D (W 2.85u L 11u), so vcmref sits
+T {RC0 to RC12: 13 units of R_D (W 2.85u L 11u, within 0.3% of its two L 4.87u pieces), so vcmref sits
 13/15 of the natural load drop below vdd at every corner
 and the CMFB correction carries about 2 I_b} 2280 -450 0 0 0.2 0.2 {}
 T {wire load estimate} 2280 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -640 0 0 {name=MP3
-W=10
-L=2
+W=20
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -82,8 +77,8 @@ C {devices/lab_pin.sym} 320 -610 0 1 {name=l2 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 280 -640 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 320 -640 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -640 0 0 {name=MP4
-W=10
-L=2
+W=20
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -100,8 +95,8 @@ C {devices/lab_pin.sym} 660 -610 0 1 {name=l6 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 620 -640 0 0 {name=l7 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 660 -640 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=MN1
-W=4
-L=1
+W=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,8 +113,8 @@ C {devices/lab_pin.sym} 320 -350 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -380 0 0 {name=l11 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -380 0 0 {name=MN2
-W=16
-L=1
+W=32
+L=2
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -137,7 +132,7 @@ C {devices/lab_pin.sym} 620 -380 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 660 -380 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 640 -120 0 0 {name=RS
 W=1.41
-L=19
+L=17.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -145,9 +140,9 @@ C {devices/lab_pin.sym} 640 -150 0 1 {name=l17 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 640 -90 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -640 0 0 {name=MP5
-W=10
-L=2
-nf=1
+W=80
+L=4
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -163,9 +158,9 @@ C {devices/lab_pin.sym} 1000 -610 0 1 {name=l21 sig_type=std_logic lab=vbtail}
 C {devices/lab_pin.sym} 960 -640 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1000 -640 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 980 -380 0 0 {name=MN5
-W=4
+W=16
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -181,8 +176,8 @@ C {devices/lab_pin.sym} 1000 -350 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 -380 0 0 {name=l26 sig_type=std_logic lab=vbtail}
 C {devices/lab_pin.sym} 1000 -380 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -640 0 0 {name=MP6
-W=10
-L=2
+W=20
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -390,42 +385,6 @@ C {devices/lab_pin.sym} 660 370 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 660 430 0 1 {name=l76 sig_type=std_logic lab=nd1}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l77 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 660 400 0 1 {name=l78 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 140 0 0 {name=MPC
-W=40
-L=2
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1000 110 0 1 {name=l79 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1000 170 0 1 {name=l80 sig_type=std_logic lab=ndc}
-C {devices/lab_pin.sym} 960 140 0 0 {name=l81 sig_type=std_logic lab=np}
-C {devices/lab_pin.sym} 1000 140 0 1 {name=l82 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 400 0 0 {name=MPCC
-W=40
-L=2
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2020 370 0 1 {name=l83 sig_type=std_logic lab=ndc}
-C {devices/lab_pin.sym} 2020 430 0 1 {name=l84 sig_type=std_logic lab=vbdac}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l85 sig_type=std_logic lab=npc}
-C {devices/lab_pin.sym} 2020 400 0 1 {name=l86 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2000 660 0 0 {name=RCAS
 W=0.69
 L=41.4
@@ -435,31 +394,6 @@ mult=1}
 C {devices/lab_pin.sym} 2000 630 0 1 {name=l87 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 2000 690 0 1 {name=l88 sig_type=std_logic lab=npc}
 C {devices/lab_pin.sym} 1980 660 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 980 400 0 0 {name=MND
-W=2.5
-L=3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1000 370 0 1 {name=l90 sig_type=std_logic lab=vbdac}
-C {devices/lab_pin.sym} 1000 430 0 1 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 960 400 0 0 {name=l92 sig_type=std_logic lab=vbdac}
-C {devices/lab_pin.sym} 1000 400 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 980 660 0 0 {name=CWD
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 980 630 0 1 {name=l94 sig_type=std_logic lab=vbdac}
-C {devices/lab_pin.sym} 980 690 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 140 0 0 {name=MPG[1:0]
 W=40
 L=2
@@ -665,4 +599,3 @@ C {devices/opin.sym} 40 -580 0 0 {name=p5 lab=vbsink}
 C {devices/opin.sym} 40 -550 0 0 {name=p6 lab=vbtail}
 C {devices/opin.sym} 40 -520 0 0 {name=p7 lab=vbsf}
 C {devices/opin.sym} 40 -490 0 0 {name=p8 lab=vcmref}
-C {devices/opin.sym} 40 -460 0 0 {name=p9 lab=vbdac}

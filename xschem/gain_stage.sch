@@ -109,7 +109,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {tail 30x the vbtail reference in 4u fingers, 0.6 mA at tt} 540 -350 0 0 0.2 0.2 {}
+T {tail: 30 of the vbtail reference's 4u units, 0.6 mA at tt} 540 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 -860 0 0 {name=RSP
 W=0.35
 L=18
@@ -117,7 +117,7 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1
 }
-T {sense, about 21k: 7% load on R_D} 930 -870 0 0 0.2 0.2 {}
+T {sense, about 19k: 7% load on R_D} 930 -870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -760 0 0 {name=RSN
 W=0.35
 L=18
@@ -229,7 +229,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {error tail 20 uA, 1x the vbtail reference} 1090 -310 0 0 0.2 0.2 {}
+T {error tail 20 uA, one vbtail unit} 1090 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -660 0 0 {name=MCP1
 W=48
 L=1

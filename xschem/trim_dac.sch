@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} 320 -910 0 1 {name=l1 sig_type=std_logic lab=segment[0]}
 C {devices/lab_pin.sym} 320 -850 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 -880 0 0 {name=l3 sig_type=std_logic lab=unit_gate}
 C {devices/lab_pin.sym} 320 -880 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W 1.5u L 4.5u: 4 uA, 0.4 of the W 2.5u L 3u diode in bias_gen.
-At this size narrow-width and length effects cancel within 3%
-over the corners. W 1u L 3u gave 3.6, 3.3 and 3.9 uA at tt,
-ss and ff in the dac bench.
+T {W 1.5u L 4.5u: about 4.4 uA at tt, the size of the two diode units
+in trim_reference, so a unit copies half its output at every corner.
+Against a W 2.5u L 3u diode, W 1u L 3u gave 3.6, 3.3 and 3.9 uA at tt,
+ss and ff in the dac bench, where this size held within 3%.
 Separate instances for independent mismatch draws} 390 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -770 0 0 {name=MU1[1:0]
 W=1.5
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 1500 -510 0 1 {name=l41 sig_type=std_logic lab=unit_gate
 C {devices/lab_pin.sym} 1480 -540 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {42 kOhm with 0.8 pF plus the unit gates, corner 3 to 4 MHz.
 At code 15 every unit drives one output, so ripple
-coupled onto vbdac inside bias_gen would appear
+coupled onto vbdac inside trim_reference would appear
 differentially. No dc current flows in RB.} 1590 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=CB
 W=10
