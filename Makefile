@@ -27,7 +27,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 layout: build/layout/frontend_core.mag
 
 build/layout/frontend_core.mag build/layout/frontend_core.gds &: layout/frontend_core.tcl
-	@mkdir -p build/layout
+	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/frontend_core.tcl < /dev/null > frontend_core.log 2>&1
 	@test -s build/layout/frontend_core.mag || (echo "magic drew no frontend_core, see build/layout/frontend_core.log"; exit 1)
 

@@ -320,31 +320,31 @@ namespace eval gain {
         select area
         delete
         select clear
-        set pair_half {w 8 l 0.5 nf 4 guard 0 topc 1 botc 0}
-        set pair_dummy {w 8 l 0.5 nf 1 guard 0 topc 0 botc 1}
+        set pair_half {w 6 l 0.35 nf 4 guard 0 topc 1 botc 0}
+        set pair_dummy {w 6 l 0.35 nf 1 guard 0 topc 0 botc 1}
 
-        # gain pair quad: signal halves top left and bottom right
-        set ym 13.49
-        foreach {name dx y orient} {g_m1a -1 18.825 v  g_m2a 1 18.825 180  g_m2b -1 8.155 0  g_m1b 1 8.155 h} {
-            device $name nfet_01v8_lvt [expr {2.025 * $dx}] $y $orient $pair_half
+        # gain pair quad: signal halves top left and bottom right, spare room above it in the ring
+        set ym 11.49
+        foreach {name dx y orient} {g_m1a -1 15.825 v  g_m2a 1 15.825 180  g_m2b -1 7.155 0  g_m1b 1 7.155 h} {
+            device $name nfet_01v8_lvt [expr {1.725 * $dx}] $y $orient $pair_half
         }
-        foreach {name dx y orient} {g_dummy1 -1 19.135 v  g_dummy2 1 19.135 180  g_dummy3 -1 7.845 0  g_dummy4 1 7.845 h} {
-            device $name nfet_01v8_lvt [expr {4.69 * $dx}] $y $orient $pair_dummy
+        foreach {name dx y orient} {g_dummy1 -1 16.135 v  g_dummy2 1 16.135 180  g_dummy3 -1 6.845 0  g_dummy4 1 6.845 h} {
+            device $name nfet_01v8_lvt [expr {4.015 * $dx}] $y $orient $pair_dummy
         }
         # gate bars, dummies tied to the ring
-        pair m1 -3.44 12.16 -0.61 12.39
-        pair m1 -3.44 14.59 -0.61 14.82
-        pair m1 -5.2 3.61 -4.18 4.1
-        pair m1 -6.0 3.61 -5.2 3.91
-        pair m1 -5.2 22.9 -4.18 23.37
-        pair m1 -6.0 23.07 -5.2 23.37
+        pair m1 -2.84 10.16 -0.61 10.39
+        pair m1 -2.84 12.59 -0.61 12.82
+        pair m1 -4.45 3.61 -3.58 4.1
+        pair m1 -6.0 3.61 -4.45 3.91
+        pair m1 -4.45 18.9 -3.58 19.37
+        pair m1 -6.0 19.07 -4.45 19.37
         ring psc -6.05 0.8 6.05 24.5
         # gates: a on metal1 left of the axis, b on metal2
         pair m1 -5.16 [expr {$ym - 0.15}] -0.45 [expr {$ym + 0.15}]
-        pair m2 -2.175 [expr {$ym - 0.15}] -0.45 [expr {$ym + 0.15}]
-        pair m1 -2.175 [expr {$ym - 0.15}] -1.875 14.6
-        pair m2 -2.175 12.32 -1.875 [expr {$ym + 0.15}]
-        foreach x {-2.025 2.025} { via1 $x 12.32 }
+        pair m2 -1.875 [expr {$ym - 0.15}] -0.45 [expr {$ym + 0.15}]
+        pair m1 -1.875 [expr {$ym - 0.15}] -1.575 12.7
+        pair m2 -1.875 10.32 -1.575 [expr {$ym + 0.15}]
+        foreach x {-1.725 1.725} { via1 $x 10.32 }
         swap $ym
         foreach x {-5.0 5.0} {
             via1 $x $ym
@@ -353,24 +353,24 @@ namespace eval gain {
             rect m3 [expr {$x - 0.3}] 0.41 [expr {$x + 0.3}] [expr {$ym + 0.19}]
         }
         # tail straps and risers to the tail device
-        foreach y {6.0 20.98} {
-            rect m2 -3.77 [expr {$y - 0.25}] 3.77 [expr {$y + 0.25}]
-            foreach x {-3.605 -2.025 -0.445 0.445 2.025 3.605} { via1 $x $y }
+        foreach y {6.0 16.98} {
+            rect m2 -3.17 [expr {$y - 0.25}] 3.17 [expr {$y + 0.25}]
+            foreach x {-3.005 -1.725 -0.445 0.445 1.725 3.005} { via1 $x $y }
             foreach x {-1.6 1.6} { via2 $x $y }
         }
         pair m3 -1.8 6.0 -1.4 26.6
         # drains: bottom row into a crossing below it, top row straight out
-        foreach x {-2.815 -1.235} {
+        foreach x {-2.365 -1.085} {
             pair m1 [expr {$x - 0.115}] 2.15 [expr {$x + 0.115}] 4.0
-            pair m1 [expr {$x - 0.115}] 22.98 [expr {$x + 0.115}] 23.63
+            pair m1 [expr {$x - 0.115}] 18.98 [expr {$x + 0.115}] 19.63
         }
-        pair m1 -2.93 2.15 -0.45 2.45
+        pair m1 -2.48 2.15 -0.45 2.45
         pair m2 -10.69 2.15 -0.45 2.45
         swap 2.3
-        pair m1 -2.93 23.33 -1.12 23.63
-        foreach x {-2.025 2.025} { via1 $x 23.48 }
-        pair m2 -10.69 23.33 -1.865 23.63
-        foreach x {-10.5 10.5} { via2 $x 2.3; via2 $x 23.48 }
+        pair m1 -2.48 19.33 -0.97 19.63
+        foreach x {-1.725 1.725} { via1 $x 19.48 }
+        pair m2 -10.69 19.33 -1.565 19.63
+        foreach x {-10.5 10.5} { via2 $x 2.3; via2 $x 19.48 }
 
         # tail device on the axis
         device g_mt nfet_01v8 0 27.445 0 {w 4 l 1 nf 30 guard 0 topc 0 botc 1}

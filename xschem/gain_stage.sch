@@ -37,8 +37,8 @@ mult=1
 T {R_D 1.4k} 630 -870 0 0 0.2 0.2 {}
 T {fixed-width model, the one the drawn piece extracts to} 630 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -560 0 0 {name=M1A
-W=32
-L=0.5
+W=24
+L=0.35
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,8 +51,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -460 0 0 {name=M1B
-W=32
-L=0.5
+W=24
+L=0.35
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,11 +64,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {pair, 0.3 mA near weak inversion: gm R_D about 5; W 64u L 0.5u, 32 um2 for dVth; lvt leaves the tail headroom at ss} 440 -570 0 0 0.2 0.2 {}
+T {pair, 0.3 mA near weak inversion: gm R_D about 5; W 48u L 0.35u since node a's capacitance sets the bandwidth, 16.8 um2 in all for matching; lvt leaves the tail headroom at ss} 440 -570 0 0 0.2 0.2 {}
 T {halves of a cross-coupled quad} 440 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -560 0 0 {name=M2A
-W=32
-L=0.5
+W=24
+L=0.35
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -81,8 +81,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -460 0 0 {name=M2B
-W=32
-L=0.5
+W=24
+L=0.35
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
