@@ -18,13 +18,13 @@ T {one vertical pnp, the centre
 of a 3 x 3 array with Q2} 360 -660 0 0 0.2 0.2 {}
 T {eight around Q1: dVBE about 57 mV
 with the extra R1B share} 700 -660 0 0 0.2 0.2 {}
-T {W 2.85u L 75u, 8.7k: PTAT share. Set so the unit is
-within 1.1% from -40 to 85 C (4.25 uA at tt;
+T {W 2.85u L 74.1u, 8.6k: PTAT share. Set so the unit is
+within 1.1% from -40 to 85 C (4.30 uA at tt;
 the bow of VBE leaves both ends low)} 700 -440 0 0 0.2 0.2 {}
-T {R1A0 to R1A9: 10 x (W 2.85u L 113u), 130k from a: the VBE share.
+T {R1A0 to R1A9: 10 x (W 2.85u L 111.6u), 128k from a: the VBE share.
 R_D's width and model, so the unit goes as 1/R_D over the resistor
 corners; long pieces keep the end resistance under 1%} 1380 -720 0 0 0.2 0.2 {}
-T {R1B0 to R1B8: 9 of the same, 117k from b. With the pnps off,
+T {R1B0 to R1B8: 9 of the same, 116k from b. With the pnps off,
 b then sits 10% below a, so the amplifier drives the current up
 from any weak state; the two sides match only at the design point} 1380 -460 0 0 0.2 0.2 {}
 T {two DAC units (W 1.5u L 4.5u) as the vbdac diode,
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 620 -620 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 -590 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 640 -420 0 0 {name=R0
 W=2.85
-L=75
+L=74.1
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 640 -390 0 1 {name=l20 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 620 -420 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1380 -620 0 0 {name=R1A0
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1380 -590 0 1 {name=l23 sig_type=std_logic lab=r1a_1}
 C {devices/lab_pin.sym} 1360 -620 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1480 -620 0 0 {name=R1A1
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1480 -590 0 1 {name=l26 sig_type=std_logic lab=r1a_2}
 C {devices/lab_pin.sym} 1460 -620 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1580 -620 0 0 {name=R1A2
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 1580 -590 0 1 {name=l29 sig_type=std_logic lab=r1a_3}
 C {devices/lab_pin.sym} 1560 -620 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1680 -620 0 0 {name=R1A3
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 1680 -590 0 1 {name=l32 sig_type=std_logic lab=r1a_4}
 C {devices/lab_pin.sym} 1660 -620 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1780 -620 0 0 {name=R1A4
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -179,7 +179,7 @@ C {devices/lab_pin.sym} 1780 -590 0 1 {name=l35 sig_type=std_logic lab=r1a_5}
 C {devices/lab_pin.sym} 1760 -620 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1880 -620 0 0 {name=R1A5
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 1880 -590 0 1 {name=l38 sig_type=std_logic lab=r1a_6}
 C {devices/lab_pin.sym} 1860 -620 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1980 -620 0 0 {name=R1A6
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 1980 -590 0 1 {name=l41 sig_type=std_logic lab=r1a_7}
 C {devices/lab_pin.sym} 1960 -620 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2080 -620 0 0 {name=R1A7
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 2080 -590 0 1 {name=l44 sig_type=std_logic lab=r1a_8}
 C {devices/lab_pin.sym} 2060 -620 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2180 -620 0 0 {name=R1A8
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 2180 -590 0 1 {name=l47 sig_type=std_logic lab=r1a_9}
 C {devices/lab_pin.sym} 2160 -620 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2280 -620 0 0 {name=R1A9
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 2280 -590 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 -620 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1380 -360 0 0 {name=R1B0
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 1380 -330 0 1 {name=l53 sig_type=std_logic lab=r1b_1}
 C {devices/lab_pin.sym} 1360 -360 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1480 -360 0 0 {name=R1B1
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -242,7 +242,7 @@ C {devices/lab_pin.sym} 1480 -330 0 1 {name=l56 sig_type=std_logic lab=r1b_2}
 C {devices/lab_pin.sym} 1460 -360 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1580 -360 0 0 {name=R1B2
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 1580 -330 0 1 {name=l59 sig_type=std_logic lab=r1b_3}
 C {devices/lab_pin.sym} 1560 -360 0 0 {name=l60 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1680 -360 0 0 {name=R1B3
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 1680 -330 0 1 {name=l62 sig_type=std_logic lab=r1b_4}
 C {devices/lab_pin.sym} 1660 -360 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1780 -360 0 0 {name=R1B4
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -269,7 +269,7 @@ C {devices/lab_pin.sym} 1780 -330 0 1 {name=l65 sig_type=std_logic lab=r1b_5}
 C {devices/lab_pin.sym} 1760 -360 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1880 -360 0 0 {name=R1B5
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -278,7 +278,7 @@ C {devices/lab_pin.sym} 1880 -330 0 1 {name=l68 sig_type=std_logic lab=r1b_6}
 C {devices/lab_pin.sym} 1860 -360 0 0 {name=l69 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1980 -360 0 0 {name=R1B6
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 1980 -330 0 1 {name=l71 sig_type=std_logic lab=r1b_7}
 C {devices/lab_pin.sym} 1960 -360 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2080 -360 0 0 {name=R1B7
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 2080 -330 0 1 {name=l74 sig_type=std_logic lab=r1b_8}
 C {devices/lab_pin.sym} 2060 -360 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2180 -360 0 0 {name=R1B8
 W=2.85
-L=113
+L=111.6
 model=res_high_po_2p85
 spiceprefix=X
 mult=1}
