@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of the plan added three cases
-(R1 to R3). Each row gives the failing case, its severity, the fix or the reason for none, and the
-test or run that covers it. Rows of signoff/dilvex.toml are named as the configuration names them.
+(R1 to R3). A second round (DR13 to DR17) was held on the trim reference and the drawn core, and
+runs of the first cut outside CI added four cases (F1 to F4). Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Rows of
+signoff/dilvex.toml are named as the configuration names them.
 
 .. list-table::
    :header-rows: 1
@@ -96,16 +98,17 @@ test or run that covers it. Rows of signoff/dilvex.toml are named as the configu
      - serious
      - The steering gates run from a filtered rail inside trim_dac. The psrr bench trims each
        sample and takes the worst of its trimmed code, -15 and +15. That run found two more paths,
-       ripple on vbdac (its feed is now cascoded) and the correction pfets near triode when the
-       outputs sit 84 mV apart (now W 96 um).
+       ripple on vbdac (now from trim_reference, under 3% of the unit a volt) and the correction
+       pfets near triode when the outputs sit 84 mV apart (now W 96 um).
      - psrr bench, supply_rejection; dac bench, dac_psrr_ua_per_v
    * - R2
      - Transimpedance, bandwidth and supply rejection are required on the extracted core, but a
        schematic with equal wire loads can pass them.
      - serious
-     - Not built yet: the core is not drawn. Its kind analog configuration and the extracted netlist
-       in ac and psrr are listed in signoff/pending, and every figure says it is from the schematic.
-     - signoff/pending, key extracted
+     - frontend_core is drawn (layout/frontend_core.tcl) and checked in signoff/frontend_core.toml.
+       signoff/dilvex.toml lists it with its layout, so ac, noise, psrr, trim, eye, link and every
+       other macro bench simulate its extracted netlist.
+     - ac and psrr benches on the extracted core; frontend_core.toml drc, lvs, pex
    * - R3
      - No bench checks the upper DAC segments, the LSB or the range; two swapped segment enables
        would pass every row.

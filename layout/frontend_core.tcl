@@ -78,8 +78,8 @@ proc draw_input_stages {} {
     set yb 31.1; set yt 38.3
     set yrb 25.545; set yrt 43.855
     set ylb 53.95; set ylt 68.67
-    set ycg 78.47; set yesd 11.5
-    set xpad 46.0; set ytop 83.0
+    set ycg 79.97; set yesd 11.5
+    set xpad 46.0; set ytop 86.0
     # R_L end contacts: a, mid above the gap, mid below it
     set ya [expr {$ylt + 4.78}]; set ymt [expr {$ylt - 4.78}]; set ymb [expr {$ylb + 4.78}]
 
@@ -103,18 +103,19 @@ proc draw_input_stages {} {
         foreach y [list $ylt $ylb] n {t b} {
             in_place in_rl_dummy_${n}_$top $o [expr {$s * 11.21}] $y res_high_po_5p73 l 7.56 guard 0
         }
-        in_place in_mcg_$top $o [expr {$s * 5.0}] $ycg nfet_01v8_lvt w 5 l 0.15 nf 6 guard 0
+        in_place in_mcg_$top $o [expr {$s * 5.0}] $ycg nfet_01v8_lvt w 8 l 0.25 nf 6 guard 0
         in_place in_mesd_$top $o [expr {$s * 42.0}] $yesd pfet_01v8 w 10 l 0.5 nf 4 guard 1
         in_place in_dn_$top $o [expr {$s * 35.0}] $yesd diode_pw2nd_05v5 w 5 l 8
     }
-    in_place in_crep 0 54.7 $yesd cap_mim_m3_1 w 12.1 l 12.1
+    # plate edges on the left and below stay where the pad_rep and vpd wiring meets them
+    in_place in_crep 0 54.55 [expr {$yesd - 0.15}] cap_mim_m3_1 w 11.8 l 11.8
 
     # rails and guard rings
     foreach {y1 y2} {1.5 4.0 20.75 23.25 47.9 50.4} {
         in_rect metal2 -$half $y1 $half $y2
     }
     in_ring -112.9 22.0 112.9 47.4
-    in_ring -14.76 47.4 14.76 82.0
+    in_ring -14.76 47.4 14.76 [expr {$ytop - 1.0}]
     in_rect metal1 -112.9 21.81 112.9 22.19
     in_rect via1 -112.5 21.87 112.5 22.13
 
@@ -146,18 +147,19 @@ proc draw_input_stages {} {
             }
         }
         # common gate: drain strap for a, source strap out to the pad route
-        in_mrect $s metal2 3.9 [expr {$ycg + 0.3}] 6.1 [expr {$ycg + 2.3}]
-        in_mrect $s metal2 3.43 [expr {$ycg - 2.3}] [expr {$xpad + 0.5}] [expr {$ycg - 0.3}]
+        in_mrect $s metal2 3.78 [expr {$ycg + 0.3}] 6.22 [expr {$ycg + 3.5}]
+        in_mrect $s metal2 3.25 [expr {$ycg - 3.5}] 6.75 [expr {$ycg - 0.3}]
+        in_mrect $s metal2 3.25 [expr {$ycg - 2.3}] [expr {$xpad + 0.5}] [expr {$ycg - 0.3}]
         for {set j 0} {$j <= 6} {incr j} {
-            set u [expr {5.0 + ($j - 3) * 0.48}]
-            set y1 [expr {$j % 2 ? $ycg + 0.5 : $ycg - 2.1}]
-            in_mrect $s metal1 [expr {$u - 0.13}] [expr {$y1 - 0.06}] [expr {$u + 0.13}] [expr {$y1 + 1.66}]
-            in_mrect $s via1 [expr {$u - 0.13}] $y1 [expr {$u + 0.13}] [expr {$y1 + 1.6}]
+            set u [expr {5.0 + ($j - 3) * 0.54}]
+            set y1 [expr {$j % 2 ? $ycg + 0.5 : $ycg - 3.3}]
+            in_mrect $s metal1 [expr {$u - 0.13}] [expr {$y1 - 0.06}] [expr {$u + 0.13}] [expr {$y1 + 2.86}]
+            in_mrect $s via1 [expr {$u - 0.13}] $y1 [expr {$u + 0.13}] [expr {$y1 + 2.8}]
         }
-        foreach d {2.66 -2.89} {
-            in_mrect $s metal1 1.8 [expr {$ycg + $d}] 6.35 [expr {$ycg + $d + 0.23}]
+        foreach d {4.16 -4.39} {
+            in_mrect $s metal1 1.8 [expr {$ycg + $d}] 6.5 [expr {$ycg + $d + 0.23}]
         }
-        in_mrect $s metal1 1.8 [expr {$ycg - 2.89}] 2.2 [expr {$ycg + 2.89}]
+        in_mrect $s metal1 1.8 [expr {$ycg - 4.39}] 2.2 [expr {$ycg + 4.39}]
         in_stack [expr {$s * 2.0}] $ycg 1 4
         # a: stub to the top edge and down to the R_L half
         in_mrect $s metal2 4.5 [expr {$ycg + 2.0}] 5.5 $ytop
@@ -565,14 +567,14 @@ draw_gain_stage
 load frontend_core
 box 0 0 0 0
 getcell fc_input child 0 0 parent 0 0
-set y0 85.0
+set y0 88.0
 getcell fc_gain child 0 0 parent 0 [format %.3fum $y0]
 set top [expr {$y0 + 93.5}]
 
 # a, b and the axis lines across the gap
-foreach x {-5.0 5.0} { top_rect metal2 [expr {$x - 0.5}] 82.0 [expr {$x + 0.5}] [expr {$y0 + 1.0}] }
-top_rect metal3 -0.5 82.0 0.5 [expr {$y0 + 1.0}]
-top_rect metal4 -0.5 82.0 0.5 [expr {$y0 + 1.0}]
+foreach x {-5.0 5.0} { top_rect metal2 [expr {$x - 0.5}] 85.0 [expr {$x + 0.5}] [expr {$y0 + 1.0}] }
+top_rect metal3 -0.5 85.0 0.5 [expr {$y0 + 1.0}]
+top_rect metal4 -0.5 85.0 0.5 [expr {$y0 + 1.0}]
 
 # supply rails of the gain stage out to the core's edges, joined to the input stages' rails
 foreach {y1 y2} [list [expr {$y0 + 29.4}] [expr {$y0 + 31.4}] [expr {$y0 + 90.0}] [expr {$y0 + 92.0}]] {
@@ -597,8 +599,8 @@ top_pin vbtail metal3 -3.6 [expr {$top - 1.0}] -3.0 $top
 top_pin vcmref metal3 3.0 [expr {$top - 1.0}] 3.6 $top
 top_pin vbcg metal4 -0.5 [expr {$top - 1.0}] 0.5 $top
 top_pin vbsink metal3 -0.5 [expr {$top - 1.0}] 0.5 $top
-top_pin a metal2 -5.5 83.0 -4.5 84.0
-top_pin b metal2 4.5 83.0 5.5 84.0
+top_pin a metal2 -5.5 86.0 -4.5 87.0
+top_pin b metal2 4.5 86.0 5.5 87.0
 
 select top cell
 writeall force

@@ -46,7 +46,7 @@ T {W 0.69u L 41.4u: 20k, 0.2 V
 of cascode bias below np} 1940 710 0 0 0.2 0.2 {}
 T {two copies of MPD,
 20 uA into the replica} 1260 190 0 0 0.2 0.2 {}
-T {lvt W 1u L 0.15u: replica, 1/30 of the
+T {lvt W 1.6u L 0.25u: replica, 1/30 of the
 common-gate device at 20 uA} 1260 450 0 0 0.2 0.2 {}
 T {W 0.69u L 62u: about 32k,
 sets the pad level near 0.65 V} 1260 710 0 0 0.2 0.2 {}
@@ -413,8 +413,8 @@ C {devices/lab_pin.sym} 1340 170 0 1 {name=l97 sig_type=std_logic lab=vbcg}
 C {devices/lab_pin.sym} 1300 140 0 0 {name=l98 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 1340 140 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 400 0 0 {name=MCG
-W=1
-L=0.15
+W=1.6
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

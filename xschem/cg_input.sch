@@ -21,8 +21,8 @@ mult=1
 }
 T {two series halves for the cross-coupled quad; 7.56u a half, not 8.2u, for the second pair of end contacts; 1.0k in all} 430 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -480 0 0 {name=MCG
-W=30
-L=0.15
+W=48
+L=0.25
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -34,7 +34,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {common gate, 0.6 mA at gm/Id near 12: 1/(gm+gmb) near 125 Ohm; lvt keeps vbcg below vdd - 0.3 V at ss} 440 -490 0 0 0.2 0.2 {}
+T {common gate, 0.6 mA at gm/Id near 12: 1/(gm+gmb) near 125 Ohm; lvt keeps vbcg below vdd - 0.3 V at ss.
+L 0.25u: the pad follows a by 1/(gm ro), and that ripple on unequal pad capacitances sets the supply rejection at 300 MHz} 440 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=MSINK1
 W=75
 L=3
