@@ -74,10 +74,11 @@ CROSSING_BENCHES := oppoint ac cmfb startup dac range refloop
 crossings: all
 	signoff sim signoff/crossings/dilvex_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
-# supply rejection at ss with 20 fF more chip route on pad_in than on pad_rep, outside CI
+# supply rejection at ss with 20 fF more chip route on one pin than on the other, outside CI
 .PHONY: route-margin
 route-margin: all
-	signoff sim signoff/dilvex.toml psrr --corner ss --at pad_route=2e-14 --out build/route_margin
+	signoff sim signoff/dilvex.toml psrr --corner ss --at pad_route=2e-14 --out build/route_margin_in
+	signoff sim signoff/dilvex.toml psrr --corner ss --at rep_route=2e-14 --out build/route_margin_rep
 
 # plots for the datasheet, from the last signoff run
 .PHONY: plots

@@ -26,7 +26,7 @@ xpins vdd 0 t4 t3 t2 t1 t0 trim_pins code={trim_code}
 xdut vdd 0 pad_in pad_rep vpd outp outn iref t4 t3 t2 t1 t0 dilvex
 xpd vpd pd pad_in photodiode
 xpadin pad_in ring_pad route={pad_route}
-xpadrep pad_rep ring_pad
+xpadrep pad_rep ring_pad route={rep_route}
 iph vpd pd dc 0
 cloadp outp 0 150f
 cloadn outn 0 150f
@@ -60,8 +60,9 @@ def write_deck(folder, title):
         f".include {netlist}\n"
         f".include {ROOT / 'spice' / 'dilvex.spice'}\n"
         f".include {ROOT / 'benches' / 'fixture.spice'}\n"
-        # a longer chip route on pad_in, set by --at pad_route=20f
+        # a longer chip route on one pin, set by --at pad_route=2e-14 or rep_route=2e-14
         f".param pad_route={os.environ.get('SIGNOFF_PAD_ROUTE', '0')}\n"
+        f".param rep_route={os.environ.get('SIGNOFF_REP_ROUTE', '0')}\n"
         f"{CIRCUIT}\n.end\n")
     return deck
 

@@ -117,3 +117,80 @@ signoff/dilvex.toml are named as the configuration names them.
        mismatch, and fails on any step off one unit, on -16 unlike -15, or an LSB or full scale off
        plan. Swapping two decoder outputs gave 12 bad steps.
      - dac bench; dac_steps, dac_lsb and dac_full_scale rows
+   * - DR13
+     - Fifteen steps reach 60 mV only with an output step of at least 4.0 mV everywhere; the first
+       cut's unit, a share of iref, gave +-54.0 mV at ff and +-50.8 mV with low passives.
+     - serious
+     - A unit from trim_reference that follows 1/R_D (DR14). The range bench gives a step of
+       4.30 mV at tt and at least 61.4 mV each side at every corner and crossing; the trim bench
+       prints step_mv and both full-scale values for each sample.
+     - range bench, trim_range_positive, trim_range_negative, trim_step_max, trim_step_typical;
+       make crossings
+   * - DR14
+     - No voltage of the first cut makes the DAC unit follow 1/R_D, and a dead reference would
+       still let the trim procedure pick a code.
+     - serious
+     - trim_reference is a current-mode bandgap on the vertical pnp with res_high_po of R_D's width
+       and model, flat within 1.1% over temperature as I_sink is, with a start-up that senses the
+       amplifier's input. Its loop has 74 to 79 deg of phase margin and its unit moves 2.3 to 2.6%
+       a volt of supply (about 0.0016 V/V at full code). The trim procedure rejects a measured step
+       outside 3 to 6 mV a code.
+     - refloop bench, reference_phase_margin; startup bench; dac bench,
+       dac_reference_pct_per_v; tests/test_trim.py, step window tests
+   * - DR15
+     - A one-row signal, replica, replica, signal pattern is not a mirror image and gives node a
+       1.5 to 3 fF more than b.
+     - serious
+     - The core is drawn as the mirror image of itself about its axis: sinks, R_L, degeneration and
+       the gain pair as cross-coupled quads with dummies, R_D alternating, the CMFB pair and
+       correction pfets matched, crossings that change layer alike. The extracted a and b differ
+       by 0.002 fF to vss and 0 to vdd, gp and gn by 0.03 fF, the pads by 0.48 fF.
+     - symmetry bench and its six rows; frontend_core.toml drc, lvs, pex
+   * - DR16
+     - The psrr bench at code 0 sees no steered segment, while a trimmed part hangs its segments on
+       one output.
+     - serious
+     - Already handled in the first cut (R1): every sample runs at its trimmed code and at -15 and
+       +15, and the steering gates run from a filtered rail. On the extracted core the worst of 20
+       samples is 0.017, 0.039 and 0.024 V/V at tt, ss and ff.
+     - psrr bench, supply_rejection
+   * - DR17
+     - With the bond pads in the pad ring and pad_rep not a pin, only the signal side carries a
+       pad, its ESD and its route.
+     - serious
+     - pad_rep is a macro pin, to be wired to an unbonded pad of the same cell by a route of equal
+       length and layers. The benches load both pins with the same ring pad model. With 20 fF more
+       route on pad_rep the worst sample at ss is 0.045 V/V, and with 20 fF more on pad_in 0.032
+       V/V.
+     - psrr bench; make route-margin; datasheet, application notes
+   * - F1
+     - The first cut's trim range was +-59.8 mV at tt and +-50.8 mV with low passives, with steps
+       of 3.41 to 4.61 mV.
+     - serious
+     - As DR13 and DR14.
+     - range bench at every corner; make crossings
+   * - F2
+     - On another draw of 40 samples one sample's bias current was 0.78 to 0.80 of the design copy,
+       so the trim and psrr benches stopped on their 0.8 window.
+     - serious
+     - Beta multiplier core at L 2 um (MN1 W 8 um, MN2 W 32 um), pfets W 20 um L 4 um, a vbtail
+       reference of four 4 um units, and a lighter keep-alive on the design copy. Over 20 samples
+       the trim bench gives a bias ratio of 0.945 to 1.049; 40 samples on a second draw gave 0.900
+       to 1.109. The window is unchanged.
+     - trim bench, bias_ratio; doc/failures/bias-core-matching.md
+   * - F3
+     - make crossings ran only the operating point at three points.
+     - serious
+     - Every block's shortest bench (oppoint, ac, cmfb, startup, dac, range, refloop) runs at seven
+       crossings. On the extracted core the bandwidth at ss, 85 C, 1.71 V, high passives was
+       273 MHz; the gain pair is now W 48 um L 0.35 um and gives 357 MHz there.
+     - make crossings, table in the datasheet; doc/failures/extracted-bandwidth.md
+   * - F4
+     - The schematic left little room for extraction: 0.040 V/V of supply rejection and 367 MHz of
+       bandwidth at ss.
+     - serious
+     - Extraction of the first drawing gave 0.0504 V/V on one sample at ss, mostly from pad ripple
+       on unequal pad capacitances. The common-gate device is now L 0.25 um and the replica MIM
+       11.8 um, which with its plate wiring is 0.30 pF at tt. The extracted core gives 0.039 V/V
+       and 420 MHz at ss.
+     - psrr and ac benches on the extracted core; doc/failures/extracted-supply-rejection.md

@@ -15,33 +15,38 @@ dilvex is a pseudo-differential photodiode transimpedance front end for a 400 Mb
                                      |       |
                                    [SF]    [SF] ---> outp / outn (150 fF each)
 
- bias_gen: beta multiplier + start-up -> vbtail, vbsf, vcmref; iref -> vbsink, vbdac, vbcg
+ bias_gen: beta multiplier + start-up -> vbtail, vbsf, vcmref; iref -> vbsink, vbcg
+ trim_reference: current-mode bandgap, unit current as 1/R_D -> vbdac
  trim_decoder: trim[4:0] (two's complement) -> DAC steering enables
 ```
 
+The core (`frontend_core`: both input stages, the replica MIM and the gain stage with its CMFB) is drawn in Magic by `layout/frontend_core.tcl`, the replica as the mirror image of the signal stage, with cross-coupled quads for the matched devices.
+
+![core layout](doc/layout.png)
+
 ## Results
 
-All figures come from `signoff run signoff/dilvex.toml` on the schematic netlists (leaf cells netlisted from xschem, the decoder synthesised by Yosys to sky130_fd_sc_hd and simulated with the kit's cell SPICE). Nothing is extracted yet: the core layout is not drawn. Corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C, passives high) and ff (1.89 V, 85 C, passives low); mismatch rows use 20 fixed-seed samples at each corner.
+All figures come from `signoff run signoff/dilvex.toml`. Every macro bench simulates the core from its extracted netlist (Magic, capacitance only) and the other blocks from their schematics (leaf cells netlisted from xschem, the decoder synthesised by Yosys to sky130_fd_sc_hd and simulated with the kit's cell SPICE); the cmfb and startup benches use the schematic cells. Corners are tt (1.80 V, 27 C), ss (1.71 V, -40 C, passives high) and ff (1.89 V, 85 C, passives low); mismatch rows use 20 fixed-seed samples at each corner.
 
 | Figure | Specification | Worst | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| transimpedance at 10 MHz | at least 68 dBOhm | 71.0 dBOhm | ff | ac | schematic |
-| -3 dB bandwidth | at least 280 MHz | 367 MHz | ss | ac | schematic |
-| input noise, 1 kHz to 400 MHz | at most 350 nA | 271 nA | ff | noise | schematic |
-| input noise, stretch | at most 250 nA | 271 nA (missed) | ff | noise | schematic |
-| supply to differential output | at most 0.05 V/V | 0.040 V/V | ss, sample 16 | psrr | schematic |
-| offset after trim | at most 6 mV | 2.67 mV | ss, sample 13 | trim | schematic |
-| offset before trim | reported | 30.3 mV | worst of 60 | trim | schematic |
-| PRBS7 eye opening | at least 50% | 99.3% | ss | eye | schematic |
-| power | at most 12 mW at tt | 5.02 mW | tt | power | schematic |
-| bit errors, supply ramp to data | 0 | 0 | every corner | link | schematic |
-| CMFB phase margin | at least 45 deg | 86.8 deg | tt | cmfb | schematic |
-| bias start-up | at most 5 us | 0.14 us | ss | startup | schematic |
+| transimpedance at 10 MHz | at least 68 dBOhm | 71.5 dBOhm | ff | ac | extracted core |
+| -3 dB bandwidth | at least 280 MHz | 420 MHz | ss | ac | extracted core |
+| input noise, 1 kHz to 400 MHz | at most 350 nA | 278 nA | ff | noise | extracted core |
+| input noise, stretch | at most 250 nA | 278 nA (missed) | ff | noise | extracted core |
+| supply to differential output | at most 0.05 V/V | 0.039 V/V | ss, sample 17 | psrr | extracted core |
+| offset after trim | at most 6 mV | 2.95 mV | ff, sample 3 | trim | extracted core |
+| offset before trim | reported | 26.8 mV | worst of 60 | trim | extracted core |
+| PRBS7 eye opening | at least 50% | 99.8% | ss | eye | extracted core |
+| power | at most 12 mW at tt | 5.28 mW | tt | power | extracted core |
+| bit errors, supply ramp to data | 0 | 0 | every corner | link | extracted core |
+| CMFB phase margin | at least 45 deg | 86.7 deg | tt | cmfb | schematic |
+| bias and reference start-up | at most 5 us | 0.72 us | ss | startup | schematic |
 | decoder checks, RTL and gates | 0 | 0 | | logic | Icarus |
 | model bandwidth error | at most 10% | not built | | model | |
 | decoder route and slack | 0, at least 0 ns | not built | | flow | |
 
-The project's own rows hold the pad level (at least 0.48 V, worst 0.66 V), and the DAC swept through the decoder at every corner: no step off one unit, an LSB of 3.84 to 4.11 uA against 4 uA planned, and a full scale of 28.8 to 30.8 units. Everything not met or not built is listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`; the design review table is `doc/design_review.rst`; design failures met on the way are in `doc/failures/`.
+The project's own rows hold the pad level (at least 0.48 V, worst 0.66 V), the trim range at the macro output (at least 60 mV each side, worst 62.3 mV at ss; step 4.30 mV at tt against 4.0 to 4.4, at most 5 mV everywhere), the trim reference's phase margin (at least 45 deg, worst 74.2 deg), the DAC swept through the decoder at every corner (no step off one unit, an LSB of 3.75 to 4.98 uA against 4.30 uA at tt and 1/R_D over the resistor corners), and the symmetry of the extracted core (a and b within 0.002 fF, gp and gn within 0.03 fF). `signoff run signoff/frontend_core.toml` checks the drawn core alone: DRC in Magic's rules and the kit's KLayout deck, LVS in netgen, extraction, and its gain into the followers (at least 70 dBOhm). The crossings of the ranges are run by `make crossings` and tabled in the datasheet. Everything not met or not built is listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`; the design review table is `doc/design_review.rst`; design failures met on the way are in `doc/failures/`.
 
 ## Use
 
@@ -53,24 +58,27 @@ The tests:
 
     python3 -m pytest -q tests
 
-CI (`.ci/run`) builds everything from source, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. A whole sign-off run took 3.5 minutes of wall time on 8 cores (18 core-minutes); the whole of CI on a clean clone took 4 minutes.
+Outside CI, `make layout` draws the core into `build/layout/`, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make route-margin` runs the psrr bench at ss with 20 fF more chip route on one input pin, and `make plots` redraws the plots in `doc/`.
+
+CI (`.ci/run`) builds everything from source, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. CI_TIME_PLACEHOLDER
 
 ## Tools
 
-`signoff` is the project's sign-off and is needed to run the benches and judge the rows; only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the pending list, which is the state of this first cut. Besides signoff the project needs ngspice, xschem, Yosys (with read_slang), Icarus Verilog and Python 3 with numpy and pytest (pytest is installed from PyPI by CI). `make plots` needs matplotlib.
+`signoff` is the project's sign-off and is needed to run the benches and judge the rows; only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the pending list, which is the state of the project while the model and the decoder flow are not built. Besides signoff the project needs ngspice, xschem, Magic, netgen, KLayout, Yosys (with read_slang), Icarus Verilog and Python 3 with numpy and pytest (pytest is installed from PyPI by CI). `make plots` needs matplotlib and the klayout Python module ($PYTHON_EXE).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: cg_input, gain_stage, sf_buffer, bias_gen, trim_dac |
-| `spice/` | levels above: frontend_core (the core to be drawn) and dilvex |
+| `xschem/` | leaf cells: cg_input, gain_stage, sf_buffer, bias_gen, trim_reference, trim_dac |
+| `spice/` | levels above: frontend_core (the drawn core) and dilvex |
+| `layout/` | the Magic script that draws frontend_core, and the script for its picture |
 | `rtl/` | trim_decoder in SystemVerilog |
 | `scripts/` | decoder synthesis and its Yosys-to-SPICE netlister |
-| `benches/` | ngspice decks, and the command benches (trim, psrr, logic) |
-| `python/dilvex/` | trim procedure, PRBS, eye and link measurements |
+| `benches/` | ngspice decks, and the command benches (trim, psrr, symmetry, logic) |
+| `python/dilvex/` | trim procedure, PRBS, eye and link measurements, symmetry of the extracted core |
 | `tests/` | pytest tests, the decoder's Icarus bench, planted faults |
-| `signoff/` | sign-off configuration, locked limits, pending list |
+| `signoff/` | sign-off configurations (the macro, the drawn core), locked limits, pending list, crossings |
 | `doc/` | datasheet, design review, failure notes, plots |
 
-`build/` holds everything generated: netlists from xschem, the decoder netlist, stimulus files and sign-off runs.
+`build/` holds everything generated: netlists from xschem, the decoder netlist, the layout and its GDS, extracted netlists, stimulus files and sign-off runs.
