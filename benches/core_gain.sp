@@ -2,18 +2,58 @@ core_gain: differential gain of the drawn core from a current into pad_in, loade
 .include spice/frontend_core.spice
 .include benches/fixture.spice
 
+* the core alone: bias lines from bench currents into reference devices drawn as in bias_gen,
+* at the typical bias current I_b of 21.8 uA, and the two followers as kit devices
+.param ib=21.8u
+
 vsup vdd 0 {vdd}
 vpd vpd 0 1.8
-xiref vdd iref iref_source
-xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref bias_gen
 xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref frontend_core
-xbufp vdd 0 gp outp vbsf sf_buffer
-xbufn vdd 0 gn outn vbsf sf_buffer
-cloadp outp 0 150f
-cloadn outn 0 150f
 xpadin pad_in ring_pad
 xpadrep pad_rep ring_pad
 iin 0 pad_in dc 0 ac 1
+
+* vbsink: iref into the degenerated sink reference
+isink vdd vbsink 10u
+xsinkref vbsink vbsink nsink 0 sky130_fd_pr__nfet_01v8 L=3 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xsinkdeg 0 nsink 0 sky130_fd_pr__res_high_po W=0.69 L=52.1
+cvbsink vbsink 0 8p
+
+* vbcg: the common-gate replica at 20 uA
+icg vdd vbcg 20u
+xcgref vbcg vbcg ncg 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xcgres 0 ncg 0 sky130_fd_pr__res_high_po W=0.69 L=62
+cvbcg vbcg 0 1.8p
+
+* vbtail: four units at 4 I_b
+itail vdd vbtail {4*ib}
+xtailref vbtail vbtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* vcmref: I_b through 13 units of R_D from vdd
+icm vcmref 0 {ib}
+xcm1 vdd c1 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm2 c1 c2 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm3 c2 c3 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm4 c3 c4 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm5 c4 c5 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm6 c5 c6 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm7 c6 c7 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm8 c7 c8 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm9 c8 c9 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm10 c9 c10 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm11 c10 c11 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm12 c11 c12 0 sky130_fd_pr__res_high_po W=2.85 L=11
+xcm13 c12 vcmref 0 sky130_fd_pr__res_high_po W=2.85 L=11
+
+* followers as in sf_buffer, sinks at 20 I_b
+isf vdd vbsf {ib}
+xsfref vbsf vbsf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfollowp vdd gp outp 0 sky130_fd_pr__nfet_01v8 L=0.3 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xfollown vdd gn outn 0 sky130_fd_pr__nfet_01v8 L=0.3 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xsinkp outp vbsf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+xsinkn outn vbsf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+cloadp outp 0 150f
+cloadn outn 0 150f
 
 .control
 set num_threads=1

@@ -5,8 +5,8 @@ bias_gen and trim_reference start-up from 0 V with 10 ns and 100 us supply ramps
 xsig vdd 0 padp ap vbcg vbsink cg_input
 xrep vdd 0 padn an vbcg vbsink cg_input
 xtail vdd vbtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=120 nf=30 ad=17.4 as=18.56 pd=129.28 ps=137.92
-xfollowp vdd vbsf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.76 pd=87.6 ps=96.36
-xfollown vdd vbsf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.76 pd=87.6 ps=96.36
+xfollowp vdd vbsf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+xfollown vdd vbsf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 xcmfb vdd vcmref cmsource 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 icmfb cmsource 0 10u
 xmeter meter vbtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

@@ -322,7 +322,8 @@ the gain pair are cross-coupled quads with dummies, whose reflection maps signal
 alternate; the CMFB error pair and correction pfets are matched. Bias lines run along the axis,
 the supply rails cross it, and guard rings surround the input stages. ``signoff/frontend_core.toml``
 checks it (Magic's rules and the kit's KLayout deck, netgen LVS, extraction) and holds its
-differential gain from pad_in at 10 MHz, loaded by the followers, to at least 70 dBOhm.
+differential gain from pad_in at 10 MHz, loaded by the followers and biased by the bench at the
+typical bias current, to at least 70 dBOhm (71.5 dBOhm at worst, at ff).
 
 The symmetry bench reads the extracted netlist. The capacitances of the mirrored nets differ by
 0.002 fF to vss and 0 to vdd at a and b, 0.03 and 0.015 fF at gp and gn, and 0.48 and 0.24 fF at
