@@ -60,7 +60,7 @@ The tests:
 
 Outside CI, `make layout` draws the core into `build/layout/`, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make route-margin` runs the psrr bench at ss with 20 fF more chip route on one input pin, and `make plots` redraws the plots in `doc/`.
 
-CI (`.ci/run`) builds everything from source, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. CI_TIME_PLACEHOLDER
+CI (`.ci/run`) builds everything from source, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. The whole of CI on a clean clone took 8 to 9 minutes of wall time on 8 cores (.ci/run printed 8 min, whole minutes cut off), most of it the 493 s of simulation in the sign-off run of `signoff/dilvex.toml`.
 
 ## Tools
 
