@@ -85,3 +85,10 @@ route-margin: all
 plots:
 	python3 doc/plots.py doc
 	$(PYTHON_EXE) layout/png.py build/layout/frontend_core.gds doc/layout.png
+
+# the decoder through the stock OpenROAD flow, afresh in build/flow, outside `make all`
+.PHONY: flow
+flow:
+	rm -rf build/flow && mkdir -p build/flow
+	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk > flow.log 2>&1 \
+		|| (tail -n 40 flow.log; echo "the flow failed, see build/flow/flow.log"; exit 1)

@@ -20,6 +20,9 @@ ac lin 1 10e6 10e6
 let tz = abs(v(outp)-v(outn))
 let tz10 = tz
 noise v(outp,outn) iph dec 40 1e3 400e6
+setplot noise1
+let in_density = onoise_spectrum/ac1.tz10
+wrdata noise.txt in_density
 setplot noise2
 let in_rms_na = onoise_total/ac1.tz10*1e9
 echo "in_rms_na = $&in_rms_na"

@@ -18,30 +18,37 @@ cloadn outn 0 150f
 
 .control
 set num_threads=1
-* codes -15, -1, 0, 1 and 15 at index 0 to 4; reset keeps the deck's temperature
-let offsets = vector(5) * 0
+* every code from -16 to 15, offset at index code + 16; reset keeps the deck's temperature
+let codes = vector(32) - 16
+let offsets = vector(32) * 0
 let index = 0
-foreach code -15 -1 0 1 15
-  alterparam trim_code = $code
+while index < 32
+  let code = codes[index]
+  alterparam trim_code = $&code
   reset
   op
   let const.offsets[index] = (v(outp) - v(outn)) * 1000
   destroy $curplot
   let index = index + 1
 end
+setplot new
+let trim_code = const.codes
+let offset_mv = const.offsets
+setscale trim_code offset_mv
+wrdata range.txt offset_mv
 
-let range_pos_mv = abs(offsets[4] - offsets[2])
-let range_neg_mv = abs(offsets[2] - offsets[0])
-let step_mv = abs(offsets[3] - offsets[1]) / 2
+let range_pos_mv = abs(offsets[31] - offsets[16])
+let range_neg_mv = abs(offsets[16] - offsets[1])
+let step_mv = abs(offsets[17] - offsets[15]) / 2
 let step_max_mv = max(step_mv, max(range_pos_mv, range_neg_mv) / 15)
 * the two halves must move the output the opposite ways
-let wrong_sign = ((offsets[4] - offsets[2]) * (offsets[0] - offsets[2])) ge 0
+let wrong_sign = ((offsets[31] - offsets[16]) * (offsets[1] - offsets[16])) ge 0
 if wrong_sign > 0
   echo "range: codes 15 and -15 move the output the same way"
   let range_pos_mv = 0
   let range_neg_mv = 0
 end
-let zero_mv = offsets[2]
+let zero_mv = offsets[16]
 echo "offset_zero_mv = $&zero_mv"
 echo "range_pos_mv = $&range_pos_mv"
 echo "range_neg_mv = $&range_neg_mv"

@@ -1,4 +1,5 @@
-"""Draws doc/ac.png and doc/eye.png from the last signoff run (make plots), or from a signoff sim folder."""
+"""Draws the datasheet plots in doc/ from the last signoff run (make plots), or from a signoff sim folder."""
+import json
 import sys
 from pathlib import Path
 
@@ -11,43 +12,103 @@ import matplotlib.pyplot as plt  # noqa: E402
 RUNS = Path("build/signoff/dilvex/spec")
 BIT = 2.5e-9
 EYE_START = 337.5e-9
+CORNERS = ("tt", "ss", "ff")
+COLORS = ("tab:blue", "tab:orange", "tab:green")
+
+
+def model(runs, corner):
+    return json.loads((runs / "model" / corner / "model.json").read_text())
 
 
 def ac(out, runs=RUNS):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in ("tt", "ss", "ff"):
+    for corner, color in zip(CORNERS, COLORS):
         data = np.loadtxt(runs / "ac" / corner / "ac.txt")
-        axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), label=corner)
+        axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), color=color, label=corner)
+        curve = model(runs, corner)["transimpedance"]
+        axes.semilogx(curve["frequency_hz"], 20 * np.log10(curve["model_ohm"]), color=color, linestyle="--",
+                      linewidth=0.8, label=f"{corner}, model")
     axes.axhline(68, color="grey", linestyle=":", linewidth=1)
     axes.axvline(280e6, color="grey", linestyle=":", linewidth=1)
     axes.set_xlim(1e6, 3e9)
     axes.set_ylim(50, 80)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("transimpedance (dBOhm)")
-    axes.set_title("ac bench, extracted core")
-    axes.legend()
+    axes.set_title("ac bench, extracted core; model bench dashed", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out)
 
 
-def eye(out, runs=RUNS):
-    data = np.loadtxt(runs / "eye" / "tt" / "eye.txt")
+def folded(axes, path, title):
+    data = np.loadtxt(path)
     time, voltage = data[:, 0], data[:, 1] * 1000
     keep = time >= EYE_START
     time, voltage = time[keep], voltage[keep]
     phase = (time - EYE_START) % (2 * BIT)
-    order = np.argsort(time)
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    wrap = np.diff(phase[order]) < 0
-    segments = np.split(np.arange(len(order)), np.nonzero(wrap)[0] + 1)
-    for segment in segments:
-        index = order[segment]
-        axes.plot(phase[index] * 1e9, voltage[index], color="tab:blue", linewidth=0.4)
+    wrap = np.diff(phase) < 0
+    for segment in np.split(np.arange(len(time)), np.nonzero(wrap)[0] + 1):
+        axes.plot(phase[segment] * 1e9, voltage[segment], color="tab:blue", linewidth=0.4)
     axes.set_xlabel("time in two bits (ns)")
-    axes.set_ylabel("outp - outn (mV)")
-    axes.set_title("eye bench at tt, PRBS7, 400 Mb/s, extracted core")
+    axes.set_title(title, fontsize=9)
     axes.grid(True, linewidth=0.3)
+
+
+def eye(out, runs=RUNS):
+    figure, (clean, noisy) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
+    folded(clean, runs / "eye" / "tt" / "eye.txt", "eye bench, noiseless")
+    folded(noisy, runs / "eye_noise" / "tt" / "eye_noise.txt", "eye_noise bench, noise injected")
+    clean.set_ylabel("outp - outn (mV)")
+    figure.suptitle("PRBS7, 400 Mb/s, 10 uA pp, tt, extracted core", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def noise(out, runs=RUNS):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, color in zip(CORNERS, COLORS):
+        data = np.loadtxt(runs / "noise" / corner / "noise.txt")
+        axes.loglog(data[:, 0], data[:, 1] * 1e12, color=color, label=corner)
+        curve = model(runs, corner)["input_noise_density"]
+        axes.loglog(curve["frequency_hz"], np.array(curve["model_a_rthz"]) * 1e12, color=color, linestyle="--",
+                    linewidth=0.8, label=f"{corner}, model")
+    axes.set_xlim(1e3, 4e8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/rtHz)")
+    axes.set_title("noise bench, output over 10 MHz transimpedance; model dashed", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def trim(out, runs=RUNS):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        data = np.loadtxt(runs / "range" / corner / "range.txt")
+        axes.plot(data[:, 0], data[:, 1], marker=".", label=corner)
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("output offset shift (mV)")
+    axes.set_title("range bench, no mismatch, extracted core")
+    axes.legend()
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def ber(out, runs=RUNS):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, color in zip(CORNERS, COLORS):
+        estimate = model(runs, corner)["ber_estimate"]
+        axes.semilogy(estimate["amplitude_ua_pp"], estimate["ber"], color=color, label=corner)
+    axes.axhline(1e-12, color="grey", linestyle=":", linewidth=1)
+    axes.set_ylim(1e-16, 1)
+    axes.set_xlabel("input amplitude (uA peak to peak)")
+    axes.set_ylabel("bit error ratio")
+    axes.set_title("model bench estimate, PRBS31, noise to 400 MHz", fontsize=9)
+    axes.legend()
+    axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out)
 
@@ -57,3 +118,6 @@ if __name__ == "__main__":
     runs = Path(sys.argv[2]) if len(sys.argv) > 2 else RUNS
     ac(folder / "ac.png", runs)
     eye(folder / "eye.png", runs)
+    noise(folder / "noise.png", runs)
+    trim(folder / "trim.png", runs)
+    ber(folder / "ber.png", runs)

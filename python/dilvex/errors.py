@@ -8,3 +8,15 @@ class TrimError(DilvexError):
 
 class WaveformError(DilvexError):
     pass
+
+
+class NoiseSourceError(DilvexError):
+    pass
+
+
+class FlowReportError(DilvexError):
+    pass
+
+
+class ModelError(DilvexError):
+    pass
