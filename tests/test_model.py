@@ -1,5 +1,8 @@
+import functools
 import math
 import shutil
+import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +16,16 @@ CASES = Path(__file__).parent / "cases" / "model"
 FOUR_KT = model.thermal(27)
 SWEEP = np.logspace(6, math.log10(3e9), 135)
 QUIET = 1e-40
+
+
+@functools.cache
+def results():
+    """The known-answer deck's raw files, written once for the whole test run."""
+    folder = Path(tempfile.mkdtemp(prefix="rc_"))
+    shutil.copy(CASES / "rc.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
 
 
 def bare_fixture():
@@ -195,7 +208,7 @@ def test_prbs7_eye_of_a_fast_and_a_slow_chain():
 
 
 def test_raw_reader_known_answer():
-    vectors = model.read_raw(CASES / "rc_ac.raw", ["frequency", "v(n)"])
+    vectors = model.read_raw(results() / "rc_ac.raw", ["frequency", "v(n)"])
     frequency = vectors["frequency"].real
     # 1 A into 800 Ohm and 1 pF
     expected = 800 / (1 + 2j * math.pi * frequency * 800 * 1e-12)
@@ -203,19 +216,19 @@ def test_raw_reader_known_answer():
 
 
 def test_referred_density_known_answer():
-    frequency, found = model.referred_density(CASES / "rc_noise.raw", {"one": ["xone."], "four": ["xfour."]})
+    frequency, found = model.referred_density(results() / "rc_noise.raw", {"one": ["xone."], "four": ["xfour."]})
     assert np.allclose(found["one"], FOUR_KT / 1000, rtol=1e-4)
     assert np.allclose(found["four"], FOUR_KT / 4000, rtol=1e-4)
     assert list(frequency) == pytest.approx([1e6, 1e7, 1e8, 1e9])
 
 
 def test_device_totals_leave_out_parts():
-    vectors = model.read_raw(CASES / "rc_noise.raw")
+    vectors = model.read_raw(results() / "rc_noise.raw")
     assert sorted(model.device_totals(vectors)) == ["onoise_r.xfour.r1", "onoise_r.xone.r1"]
 
 
 def garbled(tmp_path, name, old, new, count=1):
-    text = (CASES / name).read_text()
+    text = (results() / name).read_text()
     assert old in text
     path = tmp_path / name
     path.write_text(text.replace(old, new, count))
@@ -238,7 +251,7 @@ def test_garbled_raw(tmp_path, old, new):
 
 def test_truncated_raw(tmp_path):
     path = tmp_path / "rc_ac.raw"
-    path.write_text((CASES / "rc_ac.raw").read_text()[:-60])
+    path.write_text((results() / "rc_ac.raw").read_text()[:-60])
     with pytest.raises(ModelError):
         model.read_raw(path)
 
@@ -247,13 +260,13 @@ def test_missing_block_result(tmp_path):
     with pytest.raises(ModelError, match="missing"):
         model.read_raw(tmp_path / "core_pad.raw")
     with pytest.raises(ModelError, match="v\\(xcore.a\\)"):
-        model.read_raw(CASES / "rc_ac.raw", ["v(xcore.a)"])
+        model.read_raw(results() / "rc_ac.raw", ["v(xcore.a)"])
     assert issubclass(ModelError, DilvexError)
 
 
 def test_noise_group_not_found():
     with pytest.raises(ModelError, match="xsig.xmcg"):
-        model.referred_density(CASES / "rc_noise.raw", {"common_gate": ["xsig.xmcg"]})
+        model.referred_density(results() / "rc_noise.raw", {"common_gate": ["xsig.xmcg"]})
 
 
 def test_noise_sources_incomplete():
@@ -399,6 +412,6 @@ def test_cell_devices():
 
 
 def test_copied_cases_stay_readable(tmp_path):
-    shutil.copy(CASES / "rc_noise.raw", tmp_path)
+    shutil.copy(results() / "rc_noise.raw", tmp_path)
     frequency, found = model.referred_density(tmp_path / "rc_noise.raw", {"all": ["xone.", "xfour."]})
     assert np.allclose(found["all"], FOUR_KT * 1.25e-3, rtol=1e-4)

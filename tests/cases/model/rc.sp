@@ -1,5 +1,5 @@
 rc: known-answer block results for the model's readers
-* generator of the committed rc_ac.raw and rc_noise.raw: ngspice -b rc.sp in this folder
+* the model tests run it into a temporary folder and read its raw files
 * 1 A into node n, loaded by 1 kOhm, 4 kOhm and 1 pF to ground
 .subckt load a b r=1k
 r1 a b {r}
