@@ -78,112 +78,282 @@ Operating point at tt
 Electrical characteristics
 --------------------------
 
+Minimum and maximum are taken over the corners tt, ss and ff and, where the run column names
+``make crossings``, over the seven crossings of the ranges as well (tabled below). Typical is tt.
+A mismatch figure is the worst of 20 fixed-seed samples at each corner. The run column names the
+bench of ``signoff run signoff/dilvex.toml``; the source column says whether a figure comes from
+the extracted core, from schematics alone, or from the model. A figure marked as an estimate is
+not a simulation of the transistors alone and holds no row.
+
 .. list-table::
    :header-rows: 1
+   :widths: 30 8 8 8 16 16 14
 
    * - Figure
-     - tt
-     - ss
-     - ff
+     - Min
+     - Typ
+     - Max
      - Specification
-     - Netlist
+     - Run
+     - Source
    * - transimpedance at 10 MHz (dBOhm)
+     - 70.6
      - 72.5
-     - 72.9
-     - 71.5
+     - 74.2
      - at least 68
+     - ac; make crossings
      - extracted core
    * - -3 dB bandwidth (MHz)
+     - 357
      - 450
-     - 420
-     - 489
+     - 541
      - at least 280
+     - ac; make crossings
      - extracted core
-   * - input noise, 1 kHz to 400 MHz (nA)
-     - 243
+   * - input noise, 1 kHz to 400 MHz (nA rms)
      - 206
+     - 243
      - 278
-     - at most 350 (stretch 250, missed at ff)
+     - at most 350 (stretch 250)
+     - noise
      - extracted core
-   * - supply to differential output, worst sample (V/V)
+   * - supply to differential output, 1 to 300 MHz (V/V)
+     -
      - 0.017
      - 0.039
-     - 0.024
      - at most 0.05
+     - psrr, 20 samples
      - extracted core
-   * - offset after trim, worst sample (mV)
+   * - offset after trim, held over supply and temperature (mV)
+     -
      - 2.59
-     - 2.50
      - 2.95
      - at most 6
+     - trim, 20 samples
      - extracted core
-   * - offset before trim, worst sample (mV)
+   * - offset before trim (mV)
+     -
      - 26.6
-     - 26.2
      - 26.8
      - reported
+     - trim, 20 samples
      - extracted core
-   * - PRBS7 eye opening over the settled swing (%)
-     - 99.9
+   * - offset before trim, one sigma (mV)
+     - 13.3
+     - 14.1
+     - 14.2
+     - reported
+     - model
+     - model
+   * - PRBS7 eye opening, noiseless (% of swing)
      - 99.8
      - 99.9
+     - 99.9
      - at least 50
+     - eye
      - extracted core
+   * - PRBS7 eye opening with input noise, estimate (% of swing)
+     - 87.7
+     - 89.0
+     - 90.5
+     - none
+     - eye_noise
+     - extracted core, injected noise
+   * - sensitivity at a BER of 1e-12, PRBS31, estimate (uA peak to peak)
+     - 2.90
+     - 3.43
+     - 3.92
+     - none
+     - model
+     - model
    * - power (mW)
-     - 5.28
      - 4.06
+     - 5.28
      - 7.09
      - at most 12 at tt
+     - power
      - extracted core
    * - bit errors, supply ramp to data
      - 0
      - 0
      - 0
      - 0
+     - link
+     - extracted core
+   * - output shift by the mean photocurrent (mV)
+     - 18.8
+     - 22.0
+     - 22.0
+     - reported
+     - link
      - extracted core
    * - CMFB phase margin (deg)
+     - 85.5
      - 86.7
-     - 87.9
-     - 90.1
+     - 92.8
      - at least 45
+     - cmfb; make crossings
      - schematic
    * - bias and reference start-up (us)
+     - 0.40
      - 0.45
      - 0.72
-     - 0.41
      - at most 5
+     - startup; make crossings
      - schematic
+   * - pad level (V)
+     - 0.56
+     - 0.67
+     -
+     - at least 0.48
+     - oppoint; make crossings
+     - extracted core
    * - trim step at code 0 (mV)
+     - 4.14
      - 4.30
-     - 4.22
-     - 4.29
+     - 4.42
      - 4.0 to 4.4 at tt, at most 5
+     - range; make crossings
      - extracted core
    * - trim range, each side of code 0 (mV)
+     - 61.4
      - 63.9
-     - 62.3
-     - 63.7
+     - 65.7
      - at least 60
+     - range; make crossings
      - extracted core
-   * - trim reference phase margin (deg)
-     - 76.8
-     - 74.2
-     - 79.2
-     - at least 45
+   * - DAC unit current (uA)
+     - 3.73
+     - 4.30
+     - 5.02
+     - 3.5 to 5.3
+     - dac; make crossings
      - schematic
+   * - trim reference phase margin (deg)
+     - 74.2
+     - 76.8
+     - 79.3
+     - at least 45
+     - refloop; make crossings
+     - schematic
+   * - model bandwidth against the transistors (%)
+     - 0.38
+     - 1.15
+     - 1.84
+     - at most 10
+     - model
+     - model and extracted core
+   * - decoder DRC violations after routing
+     -
+     - 0
+     -
+     - 0
+     - flow
+     - OpenROAD
+   * - decoder worst slack, slow and fast corners, 5% derate (ns)
+     - 0.323
+     -
+     - 0.890
+     - at least 0
+     - flow
+     - OpenROAD
 
 The supply figure is the worst of each sample at its trimmed code and at codes -15 and +15, with
 vpd clean. With vpd tied to vdd, which the specification does not require, the same bench gives
 up to 0.27 V/V at ss (gain_vpd_vv), because the replica MIM follows the capacitor corner and the
-photodiode does not. The mean photocurrent shifts the output by about 19 to 22 mV (dc_shift_mv of
-the link bench); the limiting amplifier's offset loop is expected to remove it.
+photodiode does not. The typical offset figures are the worst of the tt samples. The output shift
+by the mean photocurrent is 22.0 mV at tt, 18.8 mV at ss and 21.1 mV at ff. The noise stretch row
+of 250 nA is missed at ff (278 nA); it gates nothing.
 
 .. image:: ac.png
 
+.. image:: noise.png
+
 .. image:: eye.png
 
-Both plots are drawn by ``doc/plots.py`` (``make plots``) from the ac and eye benches of the same
-netlists.
+.. image:: trim.png
+
+The plots are drawn by ``doc/plots.py`` (``make plots``) from the runs of the last sign-off in
+``build/signoff/dilvex/spec``: the ac, noise and model benches at the three corners, the eye and
+eye_noise benches at tt, and the range bench, which sweeps every code without mismatch, at the
+three corners.
+
+Model and estimates
+-------------------
+
+``dilvex.model`` describes the signal path as a chain of admittances and gains. The photodiode
+and bond wire form a Norton source at the pad, whose admittance adds to the ring pad, the core's
+pad capacitance and the sinks' and ESD conductance. The common-gate device is a two-port of
+conductance G (gm + gmb + gds) and output conductance g_o into node a, which carries R_L, its
+capacitance and the pair's gate-drain capacitance multiplied by 1 + A_d/2. The gain stage is A_d
+with one pole, and each follower A_sf with the pole of its output conductance and 150 fF. The
+transimpedance is then about R_L A_d A_sf at low frequency. Noise is the sum of the sinks, the
+common-gate devices, R_L, the gain stage (pair, R_D and CMFB as one floating source), the
+followers and the photodiode's series resistance, each shaped by the chain and integrated as the
+noise bench does. Offset is the root sum of squares of the mismatch terms, with the kit's
+mismatch coefficients, and supply rejection is taken from the R_L mismatch alone.
+
+Every parameter comes from block runs at the corner, in the model bench: an operating point of
+bias_gen and trim_reference gives the bias lines; small-signal runs of the extracted core,
+loaded by the followers and the DAC, give G, g_o, the pad and node capacitances, R_L, A_d and its
+pole; the follower's schematic into 150 fF gives A_sf and its output pole; and .noise runs of the
+schematic cg_input, gain_stage and sf_buffer give each group's noise density. The same command
+then runs the macro's ac and noise benches on the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench)
+     - tt
+     - ss
+     - ff
+   * - bandwidth, model / transistors (MHz)
+     - 445 / 450
+     - 413 / 420
+     - 487 / 489
+   * - bandwidth error (%)
+     - 1.15
+     - 1.84
+     - 0.38
+   * - transimpedance, model / transistors (dBOhm)
+     - 72.53 / 72.53
+     - 72.94 / 72.94
+     - 71.53 / 71.53
+   * - input noise, model / transistors (nA)
+     - 243 / 243
+     - 206 / 206
+     - 278 / 278
+   * - offset before trim, model (mV sigma)
+     - 14.1
+     - 14.2
+     - 13.3
+   * - supply rejection from R_L mismatch, model (V/V sigma)
+     - 0.0042
+     - 0.0042
+     - 0.0040
+
+At tt the model puts 141 nA of the input noise on each sink, 75 nA on each R_L, 73 nA on the gain
+stage, 32 nA on each common-gate device and 29 nA on the followers. Of the 14.1 mV of offset, R_L
+gives 10.6 mV, the pair 8.0 mV, the sinks 4.0 mV, R_D 2.1 mV and the followers 1.5 mV. The
+model's supply figure leaves out R_D, the CMFB, the DAC and the two pad networks, so it lies well
+under the psrr bench's worst sample and serves only to show the R_L term.
+
+The long-PRBS figures are estimates. From the model's pulse response, the worst intersymbol
+interference over every 31-bit pattern that PRBS31 holds closes the noiseless eye to 99.85% at
+tt (99.71% at ss, 99.94% at ff). With the output noise of 1 kHz to 400 MHz as a Gaussian of the
+model's rms, the bit error ratio is 0.5 erfc(Q/sqrt 2) with Q the half opening over sigma, which
+reaches 1e-12 at 3.43 uA peak to peak at tt, 2.90 at ss and 3.92 at ff.
+
+.. image:: ber.png
+
+The eye_noise bench measures the noisy eye on the transistors. It runs the macro's .noise at the
+corner, divides the output density by |Z(f)|^2 to get the input density, and injects it as a
+seeded current (400 tones from 1 to 400 MHz at 1 MHz spacing, fixed amplitudes and seeded
+phases, from a 10 ps file source) beside the PRBS7 photocurrent. The transient then carries the
+noise bench's output rms within 1.2%. Its opening over 254 bits is 89.0% at tt, 90.5% at ss and
+87.7% at ff; the model predicts 87.3%, 89.1% and 85.6% for the same bits, from the noiseless
+opening less twice sigma times the expected largest of the samples of each level. Noise below
+1 MHz (0.08 mV rms at the output) and above 400 MHz is not injected.
 
 Crossings
 ---------
@@ -304,11 +474,44 @@ the corner's own supply and temperature and the four ends of the ranges. Over 60
 pre-trim offset reached 26.8 mV and the held offset 2.95 mV; the bias ratio of the macro against
 a design copy was 0.945 to 1.049.
 
-From Python, with ``measure(code)`` returning the output offset in mV at that code::
+The code is found once, in the dark, at 1.8 V and room temperature, and kept in the chip's fuses
+or registers. With light on pad_in the mean photocurrent would be trimmed away as offset. From
+Python, ``measure(code)`` puts the code on trim[4:0], waits for the output to settle and returns
+outp - outn in mV::
 
+    from dilvex.errors import TrimError
     from dilvex.trim import trim_offset
-    result = trim_offset(measure, tolerance=3.0)
-    code = result.code
+
+    def measure(code):
+        tester.drive("trim", code & 0x1F)
+        tester.wait(10e-6)
+        return 1e3 * (tester.voltage("outp") - tester.voltage("outn"))
+
+    try:
+        result = trim_offset(measure, tolerance=3.0)
+    except TrimError as error:
+        reject(error)
+    else:
+        store(result.code)
+
+``result.measurements`` holds every code and offset that the search measured. A part whose step
+lies outside 3 to 6 mV a code, or whose offset needs more than the DAC range, raises
+``TrimError`` and is rejected.
+
+Trim decoder
+------------
+
+The decoder is synthesised from ``rtl/trim_decoder.sv`` to sky130_fd_sc_hd cells, simulated by its
+self-checking Icarus bench over all 32 codes at RTL and gate level with a power-up test that fails
+on any unknown output (logic bench, 0 failures), and placed and routed by the kit's stock
+OpenROAD flow (``make flow``, settings in ``flow/``) on a 60 um square. The flow repairs its slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The SDC takes the code from a
+register on a 50 MHz control clock (virtual, 20 ns), gives 6 ns to that register and its route
+and 4 ns to the DAC's steering gates, with a buf_2 driving each input and 10 fF on each output,
+and derates cell delays by 5% both ways. The flow bench times the routed design with its extracted
+parasitics at one corner at a time: the worst slack is hold at both, 0.890 ns slow and 0.323 ns
+fast (setup slack 7.85 ns slow and 9.28 ns fast), and the router leaves 0 DRC violations. Both
+corners use the flow's one nominal extraction.
 
 Layout
 ------
@@ -342,6 +545,16 @@ worst sample at ss gives 0.045 V/V of supply to output, and with 20 fF more on p
 vpd must be clean. Ripple on it reaches the output differentially, because the replica MIM
 follows the capacitor corner while the photodiode does not (gain_vpd_vv of the psrr bench, up to
 0.27 V/V at ss).
+
+The mean photocurrent reaches only the signal side, so the output carries its shift of about
+I_avg Z_T (18.8 to 22.0 mV for the 0 to 10 uA pattern, link bench). The limiting amplifier's
+offset-cancellation loop must remove it, as in any DC-coupled receiver of this kind; the link
+bench slices at the mean of the settled levels for that reason.
+
+The output noise does not stop at 400 MHz. Between 400 MHz and 4 GHz the output carries 1.54 mV
+rms at tt (1.31 at ss, 1.67 at ff, eye_noise bench), more than the 1.03 mV of the band to
+400 MHz. The noisy eye and the sensitivity estimates hold for a limiting amplifier whose noise
+bandwidth ends near 400 MHz; a wider one sees the rest.
 
 Blocks
 ------
@@ -378,9 +591,9 @@ bias_gen no longer has a vbdac port. The up ESD device is a gate-tied pfet, beca
 pd2nw diode model drifts in ngspice transients. The sinks are degenerated, which the plan did not
 have, to meet the noise row.
 
-Not done yet
-------------
+Open items
+----------
 
-The model of errors and noise with its long-PRBS estimates, the decoder's OpenROAD flow, and the
-planted faults in the model and in the logic are not built; ``signoff/pending`` lists them. The
-noise stretch row (250 nA) is missed at ff (278 nA).
+Every row of the specification is met on the sign-off run. The noise stretch row (250 nA) is
+missed at ff (278 nA) and gates nothing. The two sinks carry most of the input noise (158 nA each
+at ff in the model bench).

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work, and a second reading of the plan added three cases
 (R1 to R3). A second round (DR13 to DR17) was held on the trim reference and the drawn core, and
-runs of the first cut outside CI added four cases (F1 to F4). Each row gives the failing case, its
+runs of the first cut outside CI added four cases (F1 to F4), and the noisy eye run a fifth (F5). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. Rows of
 signoff/dilvex.toml are named as the configuration names them.
 
@@ -194,3 +194,14 @@ signoff/dilvex.toml are named as the configuration names them.
        11.8 um, which with its plate wiring is 0.30 pF at tt. The extracted core gives 0.039 V/V
        and 420 MHz at ss.
      - psrr and ac benches on the extracted core; doc/failures/extracted-supply-rejection.md
+   * - F5
+     - The eye bench is noiseless, because devices are silent in transient, so its 99.8% shows
+       intersymbol interference alone. With the input noise injected, the output also carries
+       1.54 mV rms between 400 MHz and 4 GHz at tt, more than the 1.03 mV of the band to 400 MHz.
+     - moderate
+     - The eye_noise bench injects the noise bench's input density from 1 to 400 MHz as a seeded
+       current and measures 87.7 to 90.5%; the model predicts 85.6 to 89.1%. The datasheet states
+       that the noisy eye and sensitivity estimates hold for a limiting amplifier whose noise
+       bandwidth ends near 400 MHz. No circuit change, because the specification's noise row
+       integrates to 400 MHz.
+     - eye_noise bench at every corner; model bench; datasheet, application notes

@@ -43,8 +43,12 @@ All figures come from `signoff run signoff/dilvex.toml`. Every macro bench simul
 | CMFB phase margin | at least 45 deg | 86.7 deg | tt | cmfb | schematic |
 | bias and reference start-up | at most 5 us | 0.72 us | ss | startup | schematic |
 | decoder checks, RTL and gates | 0 | 0 | | logic | Icarus |
-| model bandwidth error | at most 10% | not built | | model | |
-| decoder route and slack | 0, at least 0 ns | not built | | flow | |
+| model bandwidth error | at most 10% | 1.84% | ss | model | model against extracted core |
+| decoder DRC violations after routing | 0 | 0 | | flow | OpenROAD |
+| decoder slack, slow corner, 5% derate | at least 0 ns | 0.890 ns (hold) | ss, 100 C, 1.60 V | flow | OpenROAD |
+| decoder slack, fast corner, 5% derate | at least 0 ns | 0.323 ns (hold) | ff, -40 C, 1.95 V | flow | OpenROAD |
+
+The model bench (`python/dilvex/model.py`) takes its parameters from block runs at each corner and prints, as estimates, the PRBS31 sensitivity at a BER of 1e-12 (2.90 to 3.92 uA peak to peak) and the noisy eye; the eye_noise bench injects the noise bench's input noise into the eye bench's transient on the transistors and measures 87.7 to 90.5%, an estimate that no row judges. Four planted faults are caught: two in circuits (the CMFB inputs swapped, caught by the CMFB phase margin; a filter capacitor on gp at the top level, caught by the model's bandwidth row), one in the layout (a spur on the b route) and one in the decoder's RTL (-16 no longer saturating).
 
 The project's own rows hold the pad level (at least 0.48 V, worst 0.66 V), the trim range at the macro output (at least 60 mV each side, worst 62.3 mV at ss; step 4.30 mV at tt against 4.0 to 4.4, at most 5 mV everywhere), the trim reference's phase margin (at least 45 deg, worst 74.2 deg), the DAC swept through the decoder at every corner (no step off one unit, an LSB of 3.75 to 4.98 uA against 4.30 uA at tt and 1/R_D over the resistor corners), and the symmetry of the extracted core (a and b within 0.002 fF, gp and gn within 0.03 fF). `signoff run signoff/frontend_core.toml` checks the drawn core alone: DRC in Magic's rules and the kit's KLayout deck, LVS in netgen, extraction, and its gain into the followers (at least 70 dBOhm). The crossings of the ranges are run by `make crossings` and tabled in the datasheet. Everything not met or not built is listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`; the design review table is `doc/design_review.rst`; design failures met on the way are in `doc/failures/`.
 
@@ -58,13 +62,13 @@ The tests:
 
     python3 -m pytest -q tests
 
-Outside CI, `make layout` draws the core into `build/layout/`, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make route-margin` runs the psrr bench at ss with 20 fF more chip route on one input pin, and `make plots` redraws the plots in `doc/`.
+Outside CI, `make layout` draws the core into `build/layout/`, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make route-margin` runs the psrr bench at ss with 20 fF more chip route on one input pin, `make flow` runs the stock OpenROAD flow on the decoder into `build/flow/` (the flow bench calls it), and `make plots` redraws the plots in `doc/` from the last sign-off run.
 
 CI (`.ci/run`) builds everything from source, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. The whole of CI on a clean clone took 8 to 9 minutes of wall time on 8 cores (.ci/run printed 8 min, whole minutes cut off), most of it the 493 s of simulation in the sign-off run of `signoff/dilvex.toml`.
 
 ## Tools
 
-`signoff` is the project's sign-off and is needed to run the benches and judge the rows; only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the pending list, which is the state of the project while the model and the decoder flow are not built. Besides signoff the project needs ngspice, xschem, Magic, netgen, KLayout, Yosys (with read_slang), Icarus Verilog and Python 3 with numpy and pytest (pytest is installed from PyPI by CI). `make plots` needs matplotlib and the klayout Python module ($PYTHON_EXE).
+`signoff` is the project's sign-off and is needed to run the benches and judge the rows; only a run that ends SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the pending list. Besides signoff the project needs ngspice, xschem, Magic, netgen, KLayout, Yosys (with read_slang), Icarus Verilog, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, and Python 3 with numpy and pytest (pytest is installed from PyPI by CI). `make plots` needs matplotlib and the klayout Python module ($PYTHON_EXE).
 
 ## Layout of the repository
 
@@ -75,10 +79,11 @@ CI (`.ci/run`) builds everything from source, runs the tests, runs `signoff run`
 | `layout/` | the Magic script that draws frontend_core, and the script for its picture |
 | `rtl/` | trim_decoder in SystemVerilog |
 | `scripts/` | decoder synthesis and its Yosys-to-SPICE netlister |
-| `benches/` | ngspice decks, and the command benches (trim, psrr, symmetry, logic) |
-| `python/dilvex/` | trim procedure, PRBS, eye and link measurements, symmetry of the extracted core |
+| `flow/` | the decoder's settings and SDC for the stock OpenROAD flow, and its timing script |
+| `benches/` | ngspice decks, and the command benches (trim, psrr, symmetry, logic, model, eye_noise, flow) |
+| `python/dilvex/` | trim procedure, model of errors and noise, PRBS, eye and link measurements, noise source, symmetry of the extracted core, flow reports |
 | `tests/` | pytest tests, the decoder's Icarus bench, planted faults |
 | `signoff/` | sign-off configurations (the macro, the drawn core), locked limits, pending list, crossings |
 | `doc/` | datasheet, design review, failure notes, plots |
 
-`build/` holds everything generated: netlists from xschem, the decoder netlist, the layout and its GDS, extracted netlists, stimulus files and sign-off runs.
+`build/` holds everything generated: netlists from xschem, the decoder netlist, the layout and its GDS, the decoder's flow results, extracted netlists, stimulus files and sign-off runs.
