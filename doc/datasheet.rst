@@ -83,7 +83,7 @@ Minimum and maximum are taken over the corners tt, ss and ff and, where the run 
 A mismatch figure is the worst of 20 fixed-seed samples at each corner. The run column names the
 bench of ``signoff run signoff/dilvex.toml``; the source column says whether a figure comes from
 the extracted core, from schematics alone, or from the model. A figure marked as an estimate is
-not a simulation of the transistors alone and holds no row.
+not a simulation of the transistors alone and gates no row.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ not a simulation of the transistors alone and holds no row.
      - 87.7
      - 89.0
      - 90.5
-     - none
+     - stretch, at least 50
      - eye_noise
      - extracted core, injected noise
    * - sensitivity at a BER of 1e-12, PRBS31, estimate (uA peak to peak)

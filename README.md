@@ -48,7 +48,7 @@ All figures come from `signoff run signoff/dilvex.toml`. Every macro bench simul
 | decoder slack, slow corner, 5% derate | at least 0 ns | 0.890 ns (hold) | ss, 100 C, 1.60 V | flow | OpenROAD |
 | decoder slack, fast corner, 5% derate | at least 0 ns | 0.323 ns (hold) | ff, -40 C, 1.95 V | flow | OpenROAD |
 
-The model bench (`python/dilvex/model.py`) takes its parameters from block runs at each corner and prints, as estimates, the PRBS31 sensitivity at a BER of 1e-12 (2.90 to 3.92 uA peak to peak) and the noisy eye; the eye_noise bench injects the noise bench's input noise into the eye bench's transient on the transistors and measures 87.7 to 90.5%, an estimate that no row judges. Four planted faults are caught: two in circuits (the CMFB inputs swapped, caught by the CMFB phase margin; a filter capacitor on gp at the top level, caught by the model's bandwidth row), one in the layout (a spur on the b route) and one in the decoder's RTL (-16 no longer saturating).
+The model bench (`python/dilvex/model.py`) takes its parameters from block runs at each corner and prints, as estimates, the PRBS31 sensitivity at a BER of 1e-12 (2.90 to 3.92 uA peak to peak) and the noisy eye; the eye_noise bench injects the noise bench's input noise into the eye bench's transient on the transistors and measures 87.7 to 90.5%, an estimate printed by a stretch row (at least 50%) that gates nothing. Four planted faults are caught: two in circuits (the CMFB inputs swapped, caught by the CMFB phase margin; a filter capacitor on gp at the top level, caught by the model's bandwidth row), one in the layout (a spur on the b route) and one in the decoder's RTL (-16 no longer saturating).
 
 The project's own rows hold the pad level (at least 0.48 V, worst 0.66 V), the trim range at the macro output (at least 60 mV each side, worst 62.3 mV at ss; step 4.30 mV at tt against 4.0 to 4.4, at most 5 mV everywhere), the trim reference's phase margin (at least 45 deg, worst 74.2 deg), the DAC swept through the decoder at every corner (no step off one unit, an LSB of 3.75 to 4.98 uA against 4.30 uA at tt and 1/R_D over the resistor corners), and the symmetry of the extracted core (a and b within 0.002 fF, gp and gn within 0.03 fF). `signoff run signoff/frontend_core.toml` checks the drawn core alone: DRC in Magic's rules and the kit's KLayout deck, LVS in netgen, extraction, and its gain into the followers (at least 70 dBOhm). The crossings of the ranges are run by `make crossings` and tabled in the datasheet. Everything not met or not built is listed in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`; the design review table is `doc/design_review.rst`; design failures met on the way are in `doc/failures/`.
 
@@ -63,6 +63,8 @@ The tests:
     python3 -m pytest -q tests
 
 Outside CI, `make layout` draws the core into `build/layout/`, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make route-margin` runs the psrr bench at ss with 20 fF more chip route on one input pin, `make flow` runs the stock OpenROAD flow on the decoder into `build/flow/` (the flow bench calls it), and `make plots` redraws the plots in `doc/` from the last sign-off run.
+
+`signoff run --release` was tried on both configurations in a clean clone of the sources. Its last lines were `SIGNOFF PASS dilvex: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS frontend_core: 4 passed; not applicable: lock, lef, rebuilt, goals, faults`. The first try on dilvex ended `SIGNOFF FAIL dilvex (not signed off): 1 passed; failed: faults`, because the logic bench echoed the Icarus bench's fatal line, which sign-off reads as a failed run, so the decoder fault gave no figure; the bench now keeps each simulation's output in its own log and prints the total alone.
 
 CI (`.ci/run`) builds everything from source, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. The whole of CI on a clean clone took 8 to 9 minutes of wall time on 8 cores (.ci/run printed 8 min, whole minutes cut off), most of it the 493 s of simulation in the sign-off run of `signoff/dilvex.toml`.
 
