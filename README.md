@@ -66,7 +66,7 @@ Outside CI, `make layout` draws the core into `build/layout/`, `make crossings` 
 
 `signoff run --release` was tried on both configurations in a clean clone of the sources. Its last lines were `SIGNOFF PASS dilvex: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS frontend_core: 4 passed; not applicable: lock, lef, rebuilt, goals, faults`. The first try on dilvex ended `SIGNOFF FAIL dilvex (not signed off): 1 passed; failed: faults`, because the logic bench echoed the Icarus bench's fatal line, which sign-off reads as a failed run, so the decoder fault gave no figure; the bench now keeps each simulation's output in its own log and prints the total alone.
 
-CI (`.ci/run`) builds everything from source, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. The whole of CI on a clean clone took 8 to 9 minutes of wall time on 8 cores (.ci/run printed 8 min, whole minutes cut off), most of it the 493 s of simulation in the sign-off run of `signoff/dilvex.toml`.
+CI (`.ci/run`) builds everything from source, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. The whole of CI on a clean clone took 8 to 9 minutes of wall time on 8 cores (.ci/run printed 8 min, whole minutes cut off), most of it the 465 s of simulation in the sign-off run of `signoff/dilvex.toml`; both configurations ended SIGNOFF PASS.
 
 ## Tools
 
