@@ -31,9 +31,9 @@ build/layout/frontend_core.mag build/layout/frontend_core.gds &: layout/frontend
 	cd build/layout && $(MAGIC) ../../layout/frontend_core.tcl < /dev/null > frontend_core.log 2>&1
 	@test -s build/layout/frontend_core.mag || (echo "magic drew no frontend_core, see build/layout/frontend_core.log"; exit 1)
 
-stimuli: build/stim/eye.inc
+stimuli: build/stim/eye.inc build/stim/overload.inc
 
-build/stim/eye.inc build/stim/link.inc &: benches/stimuli.py python/dilvex/prbs.py
+build/stim/eye.inc build/stim/link.inc build/stim/overload.inc &: benches/stimuli.py python/dilvex/prbs.py python/dilvex/overload.py
 	python3 benches/stimuli.py build/stim
 
 clean:
@@ -68,11 +68,23 @@ check-logic: $(LOGIC_SIMS)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot,ff_hot_low,ff_cold,tt_rhigh,tt_rlow,ss_rlow,ff_rhigh
-CROSSING_BENCHES := oppoint ac cmfb startup dac range refloop
+CROSSING_BENCHES := oppoint ac noise cmfb startup dac range refloop overload
 
 .PHONY: crossings
 crossings: all
 	signoff sim signoff/crossings/dilvex_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
+
+# supply rejection and trim at ss and ff on 60 samples of a draw that CI does not use, outside CI
+YIELD_SEED := 7
+
+.PHONY: yield
+yield: all
+	signoff sim signoff/dilvex.toml psrr trim --corner ss,ff --samples 60 --seed $(YIELD_SEED) --out build/yield
+
+# supply ripple by node, nominal, at the three corners, outside CI
+.PHONY: supply-paths
+supply-paths: all
+	signoff sim signoff/dilvex.toml supply_paths --corner tt,ss,ff --out build/supply_paths
 
 # supply rejection at ss with 20 fF more chip route on one pin than on the other, outside CI
 .PHONY: route-margin

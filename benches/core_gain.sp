@@ -8,7 +8,7 @@ core_gain: differential gain of the drawn core from a current into pad_in, loade
 
 vsup vdd 0 {vdd}
 vpd vpd 0 1.8
-xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref frontend_core
+xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref vclamp frontend_core
 xpadin pad_in ring_pad
 xpadrep pad_rep ring_pad
 iin 0 pad_in dc 0 ac 1
@@ -21,9 +21,16 @@ cvbsink vbsink 0 8p
 
 * vbcg: the common-gate replica at 20 uA
 icg vdd vbcg 20u
-xcgref vbcg vbcg ncg 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xcgres 0 ncg 0 sky130_fd_pr__res_high_po W=0.69 L=62
+xcgref vbcg vbcg ncg 0 sky130_fd_pr__nfet_01v8_lvt L=0.25 W=3.2 nf=1 ad=0.928 as=0.928 pd=7.0 ps=7.0
+xcgres 0 ncg 0 sky130_fd_pr__res_high_po W=0.69 L=42
 cvbcg vbcg 0 1.8p
+
+* vclamp: 10 uA through RK into ncg and the clamp replica from tk
+iclamp vdd tk 10u
+xclampres ncg tk 0 sky130_fd_pr__res_high_po W=0.69 L=24.8
+xclampref vclamp vclamp tk vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xclampdeg 0 vclamp 0 sky130_fd_pr__res_high_po W=0.35 L=99.5
+cvclamp vclamp 0 0.8p
 
 * vbtail: four units at 4 I_b
 itail vdd vbtail {4*ib}

@@ -22,18 +22,18 @@ NOISE_SWEEP = "dec 20 1e3 1e9"
 # CMFB has let go and every pole is still 4 times higher
 LOW = 1e6
 MID = 100e6
-BIAS_LINES = ("vbcg", "vbsink", "vbtail", "vbsf", "vcmref", "vbdac")
+BIAS_LINES = ("vbcg", "vbsink", "vbtail", "vbsf", "vcmref", "vclamp", "vbdac")
 
 BIAS = """
 vsup vdd 0 {vdd}
 xiref vdd iref iref_source
-xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref bias_gen
+xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vclamp bias_gen
 xreference vdd 0 vbdac loop loop trim_reference
 .control
 set num_threads=1
 set filetype=ascii
 op
-write bias_op.raw v(vbcg) v(vbsink) v(vbtail) v(vbsf) v(vcmref) v(vbdac)
+write bias_op.raw v(vbcg) v(vbsink) v(vbtail) v(vbsf) v(vcmref) v(vclamp) v(vbdac)
 .endc
 """
 
@@ -43,7 +43,7 @@ CORE = """
 vsup vdd 0 {{vdd}}
 vpd vpd 0 1.8
 {bias}
-xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref frontend_core
+xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref vclamp frontend_core
 xbufp vdd 0 gp outp vbsf sf_buffer
 xbufn vdd 0 gn outn vbsf sf_buffer
 xdac vdd 0 vbdac 0 0 0 0 0 0 0 0 0 0 gp gn trim_dac
@@ -60,7 +60,7 @@ cheldrep xcore.b 0 1e-30
 set num_threads=1
 set filetype=ascii
 op
-write core_op.raw v(pad_in) v(pad_rep) v(xcore.a) v(xcore.b) v(gp) v(gn) v(outp) v(outn)
+write core_op.raw v(pad_in) v(pad_rep) v(xcore.a) v(xcore.b) v(xcore.vload) v(gp) v(gn) v(outp) v(outn)
 alter ipad acmag=1
 ac {sweep}
 write core_pad.raw v(pad_in) v(xcore.a)
@@ -96,7 +96,7 @@ write core_sink_gate.raw v(xcore.a)
 CELLS = """
 vsup vdd 0 {{vdd}}
 {bias}
-xsig vdd 0 pad a vbcg vbsink cg_input
+xsig vdd 0 pad a vbcg vbsink vdd vclamp cg_input
 ipad 0 pad dc 0 ac 0
 icg a pad dc 0 ac 0
 ia 0 a dc 0 ac 0
@@ -148,12 +148,105 @@ write follower_output.raw v(out)
 """
 
 NOISE_GROUPS = {
-    "noise_pad.raw": {"sink": ["xsig.xmsink", "xsig.xrs", "xsig.xdn", "xsig.xmesd"]},
+    "noise_pad.raw": {"sink": ["xsig.xmsink", "xsig.xrs", "xsig.xdn", "xsig.xmesd", "xsig.xmcl"]},
     "noise_common_gate.raw": {"common_gate": ["xsig.xmcg"]},
     "noise_load.raw": {"load": ["xsig.xrl"]},
     "noise_gain_stage.raw": {"gain_stage": ["xgain."]},
     "noise_follower.raw": {"follower": ["xbuf."]},
 }
+
+# the psrr bench's sweep, on the core at its live bias with 1 V ac on the supply and the photodiode on pad_in;
+# its points are the DAC at code 0, 15 and -15
+SUPPLY_SWEEP = "dec 20 1e6 300e6"
+# small offsets: a floating 2 uA from gn to gp moves the outputs about 5 mV apart, 1 uA into a moves a by 2 mV
+OUTPUT_OFFSET = 2e-6
+INPUT_OFFSET = 1e-6
+PROBE_SHIFT = 1e-3
+# one side's, on gn
+CORRECTION_DEVICES = ("xmcn1", "xmcn2")
+
+SUPPLY = """
+vsup vdd 0 dc {{vdd}} ac 1
+vpd vpd 0 1.8
+xiref vdd iref iref_source
+xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vclamp bias_gen
+xreference vdd 0 vbdac loop loop trim_reference
+xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref vclamp frontend_core
+xbufp vdd 0 gp outp vbsf sf_buffer
+xbufn vdd 0 gn outn vbsf sf_buffer
+* the decoder's enables, high at the supply: all to gp at 15, all to gn at -15
+eplus plus 0 vdd 0 0
+eminus minus 0 vdd 0 0
+xdac vdd 0 vbdac plus plus plus plus plus minus minus minus minus minus gp gn trim_dac
+xpd vpd pd pad_in photodiode
+xpadin pad_in ring_pad
+xpadrep pad_rep ring_pad
+cloadp outp 0 150f
+cloadn outn 0 150f
+ioutput gn gp dc 0
+iinput 0 xcore.a dc 0
+* one correction device at its levels, and one with its gate raised by a small offset
+ecmfb probe_gate 0 xcore.cmfb 0 1
+vshift probe_shifted probe_gate dc {shift}
+edrain probe_drain 0 gn 0 1
+xprobe probe_drain probe_gate vdd vdd {device}
+xprobeshifted probe_drain probe_shifted vdd vdd {device}
+.control
+set num_threads=1
+set filetype=ascii
+{runs}.endc
+"""
+SUPPLY_RUN_OFFSETS = {"base": [], "output_plus": [f"alter ioutput dc={OUTPUT_OFFSET}"],
+                      "output_minus": [f"alter ioutput dc={-OUTPUT_OFFSET}"],
+                      "input_plus": ["alter ioutput dc=0", f"alter iinput dc={INPUT_OFFSET}"],
+                      "input_minus": [f"alter iinput dc={-INPUT_OFFSET}"]}
+SUPPLY_POINT_CODES = {"zero": [], "plus": ["alter eplus gain=1"],
+                      "minus": ["alter eplus gain=0", "alter eminus gain=1"]}
+
+# the DAC alone at full scale with its reference, its outputs held at the core's level
+DAC = """
+vsup vdd 0 dc {{vdd}} ac 1
+xreference vdd 0 vbdac loop loop trim_reference
+eplus plus 0 vdd 0 1
+eminus minus 0 vdd 0 0
+xdac vdd 0 vbdac plus plus plus plus plus minus minus minus minus minus injp injn trim_dac
+vinjp injp 0 dc {level_gp}
+vinjn injn 0 dc {level_gn}
+.control
+set num_threads=1
+set filetype=ascii
+op
+write dac_plus_op.raw i(vinjp) i(vinjn)
+ac {sweep}
+write dac_plus.raw i(vinjp) i(vinjn)
+alter eplus gain=0
+alter eminus gain=1
+op
+write dac_minus_op.raw i(vinjp) i(vinjn)
+ac {sweep}
+write dac_minus.raw i(vinjp) i(vinjn)
+.endc
+"""
+
+
+def supply_runs():
+    lines = []
+    probe = "@m.{0}.msky130_fd_pr__pfet_01v8_lvt"
+    for point, codes in SUPPLY_POINT_CODES.items():
+        lines += codes
+        for run, offsets in SUPPLY_RUN_OFFSETS.items():
+            lines += [*offsets, "op",
+                      f"let probe_id = {probe.format('xprobe')}[id]", f"let probe_gm = {probe.format('xprobe')}[gm]",
+                      f"let probe_shifted_id = {probe.format('xprobeshifted')}[id]",
+                      f"let probe_shifted_gm = {probe.format('xprobeshifted')}[gm]",
+                      f"write supply_{point}_{run}_op.raw v(gp) v(gn) v(xcore.a) v(xcore.b) probe_id probe_gm "
+                      "probe_shifted_id probe_shifted_gm",
+                      f"ac {SUPPLY_SWEEP}",
+                      f"write supply_{point}_{run}.raw v(pad_in) v(xcore.a) v(xcore.vload) v(gp) v(gn) v(xcore.cmfb) "
+                      "v(outp) v(outn)"]
+        lines.append("alter iinput dc=0")
+    return "".join(line + "\n" for line in lines)
+
 
 # the whole macro, the circuits of the ac and noise benches with their analyses
 MACRO_AC = """
@@ -235,14 +328,13 @@ def kit_files():
     return found["models_global.spice"], found["models_resistors.spice"]
 
 
-def mismatch(core_op, cells_op, core, node, kit):
+def mismatch(core_op, cells_op, core, kit):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cg = model.cell_devices(netlist, "cg_input")
     stage = model.cell_devices(netlist, "gain_stage")
     buffer = model.cell_devices(netlist, "sf_buffer")
     supply = float(os.environ["SIGNOFF_VDD"])
 
-    sink_current = (supply - model.value(core_op, "v(xcore.a)")) / node.resistance
     # a current into vbsink's gate line against one into the pad: dI/dVth of the sink
     sink_transconductance = abs(core["sink_gate"]["v(xcore.a)"][0] / core["pad"]["v(xcore.a)"][0])
     degeneration = model.value(cells_op, "v(xsig.src)") / model.value(cells_op, "sink_id")
@@ -262,9 +354,10 @@ def mismatch(core_op, cells_op, core, node, kit):
         return model.resistor_sigma(kit, *sizes[0], count=len(names))
 
     result = model.Mismatch(
-        sink_current=sink_current,
+        sink_current=model.value(cells_op, "sink_id"),
         sink_transconductance=sink_transconductance,
         degeneration=degeneration,
+        load_drop=model.value(core_op, "v(xcore.vload)") - model.value(core_op, "v(xcore.a)"),
         load_sigma=resistor(cg, ["xrl1", "xrl2"]),
         degeneration_sigma=resistor(cg, ["xrs1", "xrs2"]),
         sink_vth_sigma=vth("nfet", cg, ["xmsink1", "xmsink2"]),
@@ -273,13 +366,55 @@ def mismatch(core_op, cells_op, core, node, kit):
         drain_resistance=drain_resistance,
         drain_sigma=resistor(stage, ["xrdn1", "xrdn2"]),
         correction_transconductance=model.value(cells_op, "correction_gm"),
-        correction_vth_sigma=vth("pfet_lvt", stage, ["xmcn1", "xmcn2"]),
+        correction_vth_sigma=vth("pfet_lvt", stage, list(CORRECTION_DEVICES)),
         follower_vth_sigma=vth("nfet", buffer, ["xm1"]),
         follower_sink_transconductance=model.value(cells_op, "follower_sink_gm"),
         follower_sink_vth_sigma=vth("nfet", buffer, ["xm2"]),
     )
     model.checked("operating point", vars(result))
     return result
+
+
+def correction_device(netlist):
+    """One correction device's model and parameters, as the gain stage's netlist gives them."""
+    text = re.sub(r"\n\+", " ", netlist)
+    inside = re.search(r"^\.subckt\s+gain_stage\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not inside:
+        raise BenchError("netlist has no subcircuit gain_stage")
+    for line in inside[1].splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == CORRECTION_DEVICES[0]:
+            if fields[5].lower() != "sky130_fd_pr__pfet_01v8_lvt":
+                raise BenchError(f"correction device {fields[0]} is a {fields[5]}, "
+                                 "not the pfet_01v8_lvt that its probe reads")
+            return " ".join(fields[5:])
+    raise BenchError(f"gain_stage has no correction device {CORRECTION_DEVICES[0]}")
+
+
+def supply_model(folder, core_op):
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    names = [f"supply_{point}_{run}{kind}.raw" for point in SUPPLY_POINT_CODES for run in SUPPLY_RUN_OFFSETS
+             for kind in ("_op", "")]
+    simulate(folder, deck(folder, "supply", SUPPLY.format(shift=PROBE_SHIFT, device=correction_device(netlist),
+                                                         runs=supply_runs())), names)
+    runs = {point: {run: (model.read_raw(folder / f"supply_{point}_{run}_op.raw"),
+                          model.read_raw(folder / f"supply_{point}_{run}.raw")) for run in SUPPLY_RUN_OFFSETS}
+            for point in SUPPLY_POINT_CODES}
+    levels = {f"level_{name}": f"{model.value(core_op, f'v({name})'):.10g}" for name in ("gp", "gn")}
+    simulate(folder, deck(folder, "dac", DAC.format(sweep=SUPPLY_SWEEP, **levels)),
+             ["dac_plus_op.raw", "dac_plus.raw", "dac_minus_op.raw", "dac_minus.raw"])
+    dac = {name: (model.read_raw(folder / f"dac_{name}_op.raw"), model.read_raw(folder / f"dac_{name}.raw"))
+           for name in ("plus", "minus")}
+    return model.supply_parameters(runs, dac, PROBE_SHIFT, len(CORRECTION_DEVICES))
+
+
+def supply_transistors(folder):
+    # the supply runs' own outp - outn: nominal at code 0, and the worse end of the range
+    gains = {}
+    for point in SUPPLY_POINT_CODES:
+        run = model.read_raw(folder / f"supply_{point}_base.raw", ["v(outp)", "v(outn)"])
+        gains[point] = float(np.max(np.abs(run["v(outp)"] - run["v(outn)"])))
+    return gains["zero"], max(gains["plus"], gains["minus"])
 
 
 def block_model(folder):
@@ -292,7 +427,7 @@ def block_model(folder):
             "sink_gate": ["v(xcore.a)"]}
     simulate(folder, deck(folder, "core", CORE.format(bias=bias, sweep=SWEEP)),
              ["core_op.raw", *(f"core_{name}.raw" for name in runs)])
-    core_op = model.read_raw(folder / "core_op.raw", ["v(xcore.a)", "v(xcore.b)", "v(gp)"])
+    core_op = model.read_raw(folder / "core_op.raw", ["v(xcore.a)", "v(xcore.b)", "v(xcore.vload)", "v(gp)", "v(gn)"])
     core = {name: model.read_raw(folder / f"core_{name}.raw", ["frequency", *vectors])
             for name, vectors in runs.items()}
     stage, node, gain = model.core_parameters(core, LOW, MID)
@@ -316,8 +451,8 @@ def block_model(folder):
 
     kit = model.kit_mismatch(*kit_files())
     return model.Model(stage, node, gain, follower, model.noise_sources(grid, densities),
-                       mismatch(core_op, cells_op, core, node, kit),
-                       model.Fixture(temperature=float(os.environ["SIGNOFF_TEMP"])))
+                       mismatch(core_op, cells_op, core, kit),
+                       model.Fixture(temperature=float(os.environ["SIGNOFF_TEMP"])), supply_model(folder, core_op))
 
 
 def transistor_figures(folder):
@@ -354,6 +489,13 @@ def report(chain):
         f"{name} {1e9 * value:.3g}" for name, value in model.noise_terms_rms(chain).items()))
     print("offset model, mV sigma at the output: " + ", ".join(
         f"{name} {1e3 * value:.3g}" for name, value in model.offset_terms(chain).items()))
+    code, frequency, nominal, mismatch = model.supply_breakdown(chain)
+    dac = chain.supply.dac
+    print(f"supply model, mV/V at {1e-6 * frequency:.3g} MHz and code {code}: " + ", ".join(
+        f"{name} {1e3 * value:.3g}" for name, value in nominal.items()) + "; sigma " + ", ".join(
+        f"{name} {1e3 * value:.3g}" for name, value in mismatch.items()) +
+        f"; DAC full scale {1e6 * dac.full_scale:.4g} uA, its ripple up to "
+        f"{1e6 * max(np.max(np.abs(dac.plus)), np.max(np.abs(dac.minus))):.3g} uA/V")
 
 
 def main(folder):
@@ -367,7 +509,8 @@ def main(folder):
     opening, swing = model.prbs31_opening(chain)
     eye, bits = model.prbs7_eye(chain)
     noisy = model.noisy_eye(eye, bits, model.output_noise_rms(chain, *model.NOISY_EYE_BAND))
-    supply = float(np.max(model.supply_gain(chain, np.logspace(6, math.log10(300e6), 200))))
+    supply = model.supply_figures(chain)
+    systematic_transistors, full_scale_transistors = supply_transistors(folder)
     amplitudes = np.linspace(0.5e-6, 10e-6, 39)
 
     noise_frequency = transistors["noise_frequency"]
@@ -385,6 +528,9 @@ def main(folder):
                          "prbs31_opening_ohm": opening, "sigma_out_v": sigma_out},
         "noise_terms_model_na": {name: 1e9 * value for name, value in model.noise_terms_rms(chain).items()},
         "offset_terms_model_mv": {name: 1e3 * value for name, value in model.offset_terms(chain).items()},
+        "supply_model_v_per_v": {"frequency_hz": chain.supply.frequency.tolist(), **{
+            str(code): {"nominal": np.abs(sum(model.supply_paths(chain, code)[0].values())).tolist(),
+                        "sigma": model.supply_sigma(chain, code).tolist()} for code in model.SUPPLY_CODES}},
     }, indent=1))
 
     report(chain)
@@ -396,7 +542,12 @@ def main(folder):
     print(f"in_model_na = {1e9 * model.input_noise_rms(chain):.6g}")
     print(f"in_transistors_na = {1e9 * transistors['in_rms']:.6g}")
     print(f"offset_model_sigma_mv = {1e3 * model.offset_sigma(chain):.4g}")
-    print(f"supply_model_sigma_vv = {supply:.4g}")
+    print(f"supply_model_systematic_vv = {supply['systematic']:.4g}")
+    print(f"supply_transistors_systematic_vv = {systematic_transistors:.4g}")
+    print(f"supply_model_full_scale_vv = {supply['full_scale']:.4g}")
+    print(f"supply_transistors_full_scale_vv = {full_scale_transistors:.4g}")
+    print(f"supply_model_sigma_vv = {supply['sigma']:.4g}")
+    print(f"supply_model_worst20_vv = {supply['worst']:.4g}")
     print(f"eye_prbs7_model_pct = {eye.percent:.5g}")
     print(f"eye_prbs31_estimate_pct = {100 * opening / swing:.5g}")
     print(f"eye_noisy_estimate_pct = {noisy:.5g}")

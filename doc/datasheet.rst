@@ -5,11 +5,14 @@ dilvex converts a photodiode current into a differential voltage for a 400 Mb/s 
 amplifier. The signal photodiode and an on-chip 0.3 pF replica feed two identical common-gate
 stages, whose outputs drive a resistively loaded differential pair with continuous-time
 common-mode feedback and two source followers. Disturbances on the supply and on the shared bias
-lines reach both halves alike and leave as common mode. A 5-bit DAC, fed by its own bandgap
+lines reach both halves alike and leave as common mode. Both load resistors hang from one rail
+filtered from the supply, and a clamp on each pad holds an overloaded input near 1.1 V so that the
+first bit after an overload reads right. A 5-bit DAC, fed by its own bandgap
 reference, steers current out of one gain stage output to cancel the output offset, and a
 production procedure sets its code.
 
-The core (both input stages, the replica MIM and the gain stage with its CMFB) is drawn in Magic
+The core (both input stages with their clamps, the replica MIM, the load rail filter and the gain
+stage with its CMFB) is drawn in Magic
 and extracted with capacitance. Unless a figure says otherwise it comes from the sign-off run of
 ``signoff/dilvex.toml``, in which every macro bench simulates the extracted core and the
 schematics of the other blocks (followers, bias, trim reference, DAC, and the decoder synthesised
@@ -59,11 +62,15 @@ Operating point at tt
    * - Node or branch
      - Value
    * - pad level
-     - 0.67 V (0.66 V at ff, 0.56 V at worst over the crossings)
+     - 0.67 V (0.64 V at ff, 0.58 V at worst over the crossings)
    * - input sink current
-     - 0.62 mA each side, mirrored from iref, 0.25 V across its degeneration
+     - 0.30 mA each side, mirrored from iref, 0.25 V across its 836 Ohm degeneration
+   * - load rail vload
+     - 1.74 V, 59 mV below vdd across 100 Ohm
    * - node a, b
-     - 1.20 V
+     - 1.20 V, R_L 1.8 kOhm below vload
+   * - pad clamps
+     - off, 0.5 uA each (2.9 uA at ff, 85 C), conducting from about 0.1 V above the pad level
    * - gain stage tail
      - 0.6 mA from the beta multiplier (0.68 times at ss, 1.49 times at ff)
    * - gain stage output common mode
@@ -73,7 +80,7 @@ Operating point at tt
    * - trim reference
      - about 38 uA, DAC unit 4.30 uA
    * - supply current
-     - 2.93 mA (5.28 mW)
+     - 2.34 mA (4.22 mW)
 
 Electrical characteristics
 --------------------------
@@ -97,51 +104,58 @@ not a simulation of the transistors alone and gates no row.
      - Run
      - Source
    * - transimpedance at 10 MHz (dBOhm)
-     - 70.6
-     - 72.5
-     - 74.2
+     - 73.2
+     - 75.2
+     - 76.9
      - at least 68
      - ac; make crossings
      - extracted core
    * - -3 dB bandwidth (MHz)
-     - 357
-     - 450
-     - 541
+     - 346
+     - 433
+     - 521
      - at least 280
      - ac; make crossings
      - extracted core
    * - input noise, 1 kHz to 400 MHz (nA rms)
-     - 206
-     - 243
-     - 278
-     - at most 350 (stretch 250)
-     - noise
+     - 150
+     - 178
+     - 205
+     - at most 350 (stretch and own row 250)
+     - noise; make crossings
      - extracted core
    * - supply to differential output, 1 to 300 MHz (V/V)
      -
-     - 0.017
-     - 0.039
+     - 0.012
+     - 0.022
      - at most 0.05
      - psrr, 20 samples
      - extracted core
+   * - supply to differential output, 60 samples of another draw (V/V)
+     -
+     -
+     - 0.027
+     - at most 0.05 (make yield aims at 0.045)
+     - make yield, ss and ff
+     - extracted core
    * - offset after trim, held over supply and temperature (mV)
      -
-     - 2.59
-     - 2.95
+     - 3.24
+     - 3.24
      - at most 6
      - trim, 20 samples
      - extracted core
    * - offset before trim (mV)
      -
-     - 26.6
-     - 26.8
+     - 20.2
+     - 21.5
      - reported
      - trim, 20 samples
      - extracted core
    * - offset before trim, one sigma (mV)
-     - 13.3
-     - 14.1
-     - 14.2
+     - 9.42
+     - 9.90
+     - 10.07
      - reported
      - model
      - model
@@ -153,25 +167,39 @@ not a simulation of the transistors alone and gates no row.
      - eye
      - extracted core
    * - PRBS7 eye opening with input noise, estimate (% of swing)
-     - 87.7
-     - 89.0
-     - 90.5
+     - 90.8
+     - 91.9
+     - 92.9
      - stretch, at least 50
      - eye_noise
      - extracted core, injected noise
    * - sensitivity at a BER of 1e-12, PRBS31, estimate (uA peak to peak)
-     - 2.90
-     - 3.43
-     - 3.92
+     - 2.11
+     - 2.50
+     - 2.88
      - none
      - model
      - model
+   * - bit errors after a 1 mA overload burst
+     - 0
+     - 0
+     - 0
+     - own row, 0
+     - overload; make crossings
+     - extracted core
+   * - margin of the first bit after the burst (mV)
+     - 8.5
+     - 22.1
+     -
+     - reported
+     - overload; make crossings
+     - extracted core
    * - power (mW)
-     - 4.06
-     - 5.28
-     - 7.09
+     - 3.06
+     - 4.22
+     - 5.96
      - at most 12 at tt
-     - power
+     - power; oppoint
      - extracted core
    * - bit errors, supply ramp to data
      - 0
@@ -181,50 +209,50 @@ not a simulation of the transistors alone and gates no row.
      - link
      - extracted core
    * - output shift by the mean photocurrent (mV)
-     - 18.8
-     - 22.0
-     - 22.0
+     - 24.0
+     - 28.7
+     - 31.7
      - reported
      - link
      - extracted core
    * - CMFB phase margin (deg)
-     - 85.5
-     - 86.7
-     - 92.8
+     - 85.9
+     - 87.2
+     - 93.9
      - at least 45
      - cmfb; make crossings
      - schematic
    * - bias and reference start-up (us)
-     - 0.40
-     - 0.45
+     - 0.39
+     - 0.46
      - 0.72
      - at most 5
      - startup; make crossings
      - schematic
    * - pad level (V)
-     - 0.56
+     - 0.58
      - 0.67
      -
      - at least 0.48
      - oppoint; make crossings
      - extracted core
    * - trim step at code 0 (mV)
-     - 4.14
-     - 4.30
-     - 4.42
+     - 4.20
+     - 4.37
+     - 4.48
      - 4.0 to 4.4 at tt, at most 5
      - range; make crossings
      - extracted core
    * - trim range, each side of code 0 (mV)
-     - 61.4
-     - 63.9
-     - 65.7
+     - 62.4
+     - 64.8
+     - 66.6
      - at least 60
      - range; make crossings
      - extracted core
    * - DAC unit current (uA)
      - 3.73
-     - 4.30
+     - 4.29
      - 5.02
      - 3.5 to 5.3
      - dac; make crossings
@@ -237,9 +265,9 @@ not a simulation of the transistors alone and gates no row.
      - refloop; make crossings
      - schematic
    * - model bandwidth against the transistors (%)
-     - 0.38
-     - 1.15
-     - 1.84
+     - 0.42
+     - 0.95
+     - 1.43
      - at most 10
      - model
      - model and extracted core
@@ -259,11 +287,12 @@ not a simulation of the transistors alone and gates no row.
      - OpenROAD
 
 The supply figure is the worst of each sample at its trimmed code and at codes -15 and +15, with
-vpd clean. With vpd tied to vdd, which the specification does not require, the same bench gives
-up to 0.27 V/V at ss (gain_vpd_vv), because the replica MIM follows the capacitor corner and the
-photodiode does not. The typical offset figures are the worst of the tt samples. The output shift
-by the mean photocurrent is 22.0 mV at tt, 18.8 mV at ss and 21.1 mV at ff. The noise stretch row
-of 250 nA is missed at ff (278 nA); it gates nothing.
+vpd clean; most of it now comes from the full-scale codes (see Supply rejection). With vpd tied to
+vdd, which the specification does not require, the same bench gives up to 0.37 V/V at ss
+(gain_vpd_vv), because the replica MIM follows the capacitor corner and the photodiode does not.
+The typical offset figures are the worst of the tt samples. The power's minimum and maximum are
+from the oppoint bench's supply current at ss and ff. The noise meets the stretch limit of 250 nA
+at every corner and crossing, and the project holds it there by a row of its own (noise_held).
 
 .. image:: ac.png
 
@@ -278,6 +307,40 @@ The plots are drawn by ``doc/plots.py`` (``make plots``) from the runs of the la
 eye_noise benches at tt, and the range bench, which sweeps every code without mismatch, at the
 three corners.
 
+Supply rejection
+----------------
+
+Supply ripple reaches the output along three paths. The pads ripple alike but carry unequal
+capacitances, the photodiode's fixed 0.3 pF against the replica MIM, which follows the capacitor
+corner, so the two input stages take different currents. Nodes a and b ripple alike, and the gain
+stage's and R_L's mismatch turns that common mode into a difference. At full trim code the DAC
+pulls gp and gn about 75 mV apart, the CMFB raises the correction pfets by half of it a side, and
+their unequal currents turn the outputs' common-mode ripple into a difference near 50 MHz. Both
+R_L therefore hang from vload, filtered from vdd by 100 Ohm and about 10 pF (a pole near
+160 MHz), and vbcg reaches the common-gate gates through 100 kOhm into 1.8 pF. At 300 MHz, code 0
+and no mismatch the pads then carry 8.7 to 13.7 mV/V and a and b 0.28 to 0.41 V/V; the output
+carries 0.7 to 4.5 mV/V at code 0 and 6.9 to 12.8 mV/V at the full-scale codes over 1 to 300 MHz
+(``make supply-paths``).
+
+``make yield`` runs the psrr and trim benches at ss and ff on 60 samples of a draw that CI does not
+use (seed 7). The worst supply rejection is 0.027 V/V at ss and 0.023 V/V at ff, the worst at the
+trimmed code 0.015 V/V, and the worst offset after trim 3.68 mV with pre-trim offsets up to
+32.9 mV. The design before the load rail filter gave 0.049 V/V at ss on the same draw.
+
+Overload
+--------
+
+A burst of light far above the specified swing turns the common-gate device off, and the excess
+photocurrent would charge the pad up to its ESD junction. Each pad has a pfet clamp to vss, drawn
+alike on both pads, whose gate vclamp comes from a replica in bias_gen referred to the replica's
+own pad level, so the clamp starts to conduct about 0.1 V above the pad and holds an overloaded pad
+near 1.1 V. When the burst ends the sink pulls the pad back from there. The overload bench runs
+48 bits of 10 uA PRBS7, from which it holds the decision threshold and phase, then 32 bits at
+1 mA, then 64 bits of 10 uA PRBS7 sliced at the held threshold. No bit is read wrong at any corner
+or crossing; the first bit after the burst keeps 22.1 mV of margin at tt, 17.6 mV at ss,
+21.0 mV at ff and 8.5 mV at ss, 85 C, 1.71 V, high passives, the slowest crossing. In normal use
+the clamps leak 0.5 uA each at tt and 2.9 uA at ff, 85 C.
+
 Model and estimates
 -------------------
 
@@ -291,14 +354,21 @@ transimpedance is then about R_L A_d A_sf at low frequency. Noise is the sum of 
 common-gate devices, R_L, the gain stage (pair, R_D and CMFB as one floating source), the
 followers and the photodiode's series resistance, each shaped by the chain and integrated as the
 noise bench does. Offset is the root sum of squares of the mismatch terms, with the kit's
-mismatch coefficients, and supply rejection is taken from the R_L mismatch alone.
+mismatch coefficients. Supply rejection is the sum of the nominal paths (the pad ripple on the
+two pads' admittances, and at full code the outputs' imbalance and the DAC's own ripple) and of
+one normal draw per mismatch term (R_L, sinks, pair, R_D, correction pfets), each converted by
+the gain stage at its operating point; the expected worst of 20 samples over the psrr bench's
+codes and band comes from 1000 seeded draws of 20.
 
 Every parameter comes from block runs at the corner, in the model bench: an operating point of
 bias_gen and trim_reference gives the bias lines; small-signal runs of the extracted core,
 loaded by the followers and the DAC, give G, g_o, the pad and node capacitances, R_L, A_d and its
-pole; the follower's schematic into 150 fF gives A_sf and its output pole; and .noise runs of the
-schematic cg_input, gain_stage and sf_buffer give each group's noise density. The same command
-then runs the macro's ac and noise benches on the transistors.
+pole; the follower's schematic into 150 fF gives A_sf and its output pole; .noise runs of the
+schematic cg_input, gain_stage and sf_buffer give each group's noise density; and runs of the
+extracted core with 1 V ac on vdd at codes 0, +15 and -15, with small dc offsets between a and b
+and between gp and gn, give the ripple at the pads, at a and b and at the outputs and its
+conversion per volt of imbalance. The same command then runs the macro's ac and noise benches and
+the supply runs without mismatch on the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -308,41 +378,54 @@ then runs the macro's ac and noise benches on the transistors.
      - ss
      - ff
    * - bandwidth, model / transistors (MHz)
-     - 445 / 450
-     - 413 / 420
-     - 487 / 489
+     - 429 / 433
+     - 398 / 404
+     - 459 / 461
    * - bandwidth error (%)
-     - 1.15
-     - 1.84
-     - 0.38
+     - 0.95
+     - 1.43
+     - 0.42
    * - transimpedance, model / transistors (dBOhm)
-     - 72.53 / 72.53
-     - 72.94 / 72.94
-     - 71.53 / 71.53
+     - 75.22 / 75.22
+     - 76.12 / 76.12
+     - 73.66 / 73.66
    * - input noise, model / transistors (nA)
-     - 243 / 243
-     - 206 / 206
-     - 278 / 278
+     - 177 / 178
+     - 149 / 150
+     - 205 / 205
    * - offset before trim, model (mV sigma)
-     - 14.1
-     - 14.2
-     - 13.3
-   * - supply rejection from R_L mismatch, model (V/V sigma)
-     - 0.0042
-     - 0.0042
+     - 9.90
+     - 10.07
+     - 9.42
+   * - supply rejection at the trimmed code, nominal, model / transistors (V/V)
+     - 0.0008 / 0.0007
+     - 0.0043 / 0.0045
+     - 0.0045 / 0.0043
+   * - supply rejection at full code, nominal, model / transistors (V/V)
+     - 0.0070 / 0.0070
+     - 0.0105 / 0.0098
+     - 0.0125 / 0.0128
+   * - supply rejection, mismatch sigma at full code, model (V/V)
      - 0.0040
+     - 0.0063
+     - 0.0033
+   * - supply rejection, expected worst of 20 samples, model / psrr bench (V/V)
+     - 0.0147 / 0.0124
+     - 0.0222 / 0.0219
+     - 0.0180 / 0.0149
 
-At tt the model puts 141 nA of the input noise on each sink, 75 nA on each R_L, 73 nA on the gain
-stage, 32 nA on each common-gate device and 29 nA on the followers. Of the 14.1 mV of offset, R_L
-gives 10.6 mV, the pair 8.0 mV, the sinks 4.0 mV, R_D 2.1 mV and the followers 1.5 mV. The
-model's supply figure leaves out R_D, the CMFB, the DAC and the two pad networks, so it lies well
-under the psrr bench's worst sample and serves only to show the R_L term.
+At tt the model puts 99 nA of the input noise on each sink, 56 nA on each R_L, 49 nA on the gain
+stage, 36 nA on each common-gate device and 21 nA on the followers. Of the 9.9 mV of offset, the
+pair gives 8.1 mV, R_L 4.5 mV, the sinks 2.1 mV, R_D 2.1 mV and the followers 1.5 mV. Of the
+supply rejection at ss, the worst case is code -15 near 47 MHz, where the nominal full-scale
+imbalance gives 8.7 mV/V and the pad path 2.5 mV/V, and the largest mismatch sigmas are the pair
+(4.0 mV/V), R_L (2.7 mV/V) and the correction pfets (2.6 mV/V).
 
 The long-PRBS figures are estimates. From the model's pulse response, the worst intersymbol
-interference over every 31-bit pattern that PRBS31 holds closes the noiseless eye to 99.85% at
-tt (99.71% at ss, 99.94% at ff). With the output noise of 1 kHz to 400 MHz as a Gaussian of the
+interference over every 31-bit pattern that PRBS31 holds closes the noiseless eye to 99.82% at
+tt (99.66% at ss, 99.90% at ff). With the output noise of 1 kHz to 400 MHz as a Gaussian of the
 model's rms, the bit error ratio is 0.5 erfc(Q/sqrt 2) with Q the half opening over sigma, which
-reaches 1e-12 at 3.43 uA peak to peak at tt, 2.90 at ss and 3.92 at ff.
+reaches 1e-12 at 2.50 uA peak to peak at tt, 2.11 at ss and 2.88 at ff.
 
 .. image:: ber.png
 
@@ -350,8 +433,8 @@ The eye_noise bench measures the noisy eye on the transistors. It runs the macro
 corner, divides the output density by |Z(f)|^2 to get the input density, and injects it as a
 seeded current (400 tones from 1 to 400 MHz at 1 MHz spacing, fixed amplitudes and seeded
 phases, from a 10 ps file source) beside the PRBS7 photocurrent. The transient then carries the
-noise bench's output rms within 1.2%. Its opening over 254 bits is 89.0% at tt, 90.5% at ss and
-87.7% at ff; the model predicts 87.3%, 89.1% and 85.6% for the same bits, from the noiseless
+noise bench's output rms within 1.2%. Its opening over 254 bits is 91.9% at tt, 92.9% at ss and
+90.8% at ff; the model predicts 90.7%, 92.0% and 89.4% for the same bits, from the noiseless
 opening less twice sigma times the expected largest of the samples of each level. Noise below
 1 MHz (0.08 mV rms at the output) and above 400 MHz is not injected.
 
@@ -369,88 +452,105 @@ The worst of each figure over the seven crossings, and where it falls:
      - Process, supply, temperature, passives
      - Tz (dBOhm)
      - BW (MHz)
+     - noise (nA)
      - pad (V)
      - CMFB PM (deg)
      - start-up (us)
      - DAC LSB (uA)
      - range (mV)
      - step (mV)
+     - overload margin (mV)
    * - ss_hot
      - ss, 1.71 V, 85 C, high
-     - 73.5
-     - 357
-     - 0.70
-     - 88.0
+     - 76.2
+     - 346
+     - 182
+     - 0.71
+     - 89.8
      - 0.50
      - 3.73
-     - 63.9
-     - 4.31
+     - 64.8
+     - 4.37
+     - 8.5
    * - ff_hot_low
      - ff, 1.71 V, 85 C, low
-     - 71.1
-     - 476
-     - 0.64
-     - 91.2
-     - 0.46
+     - 73.2
+     - 449
+     - 204
+     - 0.62
+     - 92.5
+     - 0.47
      - 4.94
-     - 61.4
-     - 4.14
+     - 62.4
+     - 4.20
+     - 19.2
    * - ff_cold
      - ff, 1.89 V, -40 C, low
-     - 71.3
-     - 541
-     - 0.60
-     - 86.2
-     - 0.40
+     - 74.1
+     - 521
+     - 165
+     - 0.61
+     - 86.6
+     - 0.39
      - 5.01
-     - 63.0
-     - 4.26
+     - 64.0
+     - 4.32
+     - 23.2
    * - tt_rhigh
      - tt, 1.80 V, 27 C, high
-     - 73.6
-     - 399
+     - 76.5
+     - 383
+     - 169
      - 0.72
-     - 87.7
+     - 88.3
      - 0.47
      - 3.78
-     - 64.4
-     - 4.34
+     - 65.2
+     - 4.40
+     - 21.3
    * - tt_rlow
      - tt, 1.80 V, 27 C, low
-     - 71.1
-     - 512
-     - 0.61
-     - 85.8
-     - 0.44
+     - 73.5
+     - 492
+     - 188
+     - 0.62
+     - 86.3
+     - 0.45
      - 5.02
-     - 63.1
-     - 4.25
+     - 64.0
+     - 4.31
+     - 20.2
    * - ss_rlow
      - ss, 1.71 V, -40 C, low
-     - 70.6
-     - 538
-     - 0.56
-     - 85.5
-     - 0.69
+     - 73.3
+     - 520
+     - 167
+     - 0.58
+     - 85.9
+     - 0.68
      - 5.00
-     - 61.6
-     - 4.16
+     - 62.5
+     - 4.22
+     - 13.8
    * - ff_rhigh
      - ff, 1.89 V, 85 C, high
-     - 74.2
-     - 378
-     - 0.78
-     - 92.8
-     - 0.45
+     - 76.9
+     - 360
+     - 183
+     - 0.75
+     - 93.9
+     - 0.46
      - 3.75
-     - 65.7
-     - 4.42
+     - 66.6
+     - 4.48
+     - 21.1
 
-Every row holds at every crossing. The DAC has no step off one unit anywhere and its full scale is
-29.75 to 30.05 units; the trim reference's phase margin is 75.6 to 79.3 deg. The step window of
-4.0 to 4.4 mV is a tt row; ``--corner`` applies it at every crossing, where ff_rhigh's 4.42 mV
-lies outside it, so ``make crossings`` ends with that row marked missed. The step is at most
-5 mV there, as the trim_step_max row requires.
+Every row holds at every crossing, the noise within 250 nA and the overload bench with no bit
+error. The DAC has no step off one unit anywhere and its full scale is 29.75 to 30.05 units; the
+trim reference's phase margin is 75.6 to 79.3 deg. The step window of 4.0 to 4.4 mV is a tt row;
+``--corner`` applies it at every crossing, where ff_rhigh's 4.48 mV lies outside it, so ``make
+crossings`` ends with that row marked missed. The step is at most 5 mV there, as the
+trim_step_max row requires.
 
 Trim
 ----
@@ -461,7 +561,7 @@ the three large ones as a thermometer. The unit comes from trim_reference, a cur
 on the vertical pnp whose resistors are res_high_po of R_D's width and model, so the unit follows
 1/R_D and the output step I_unit R_D holds over the resistor corners. The unit is flat over
 temperature, as the input sink current is, so the correction tracks the dominant offset term
-I_sink dR_L. The step is 4.14 to 4.42 mV over corners and crossings; the unit moves 2.3 to 2.6% a
+I_sink dR_L. The step is 4.20 to 4.48 mV over corners and crossings; the unit moves 2.3 to 2.6% a
 volt of supply.
 
 The procedure (``dilvex.trim.trim_offset``) measures the output offset at code 0 and at a probe
@@ -471,8 +571,9 @@ to a better neighbour while there is one, and measures the final code again. It 
 on a missing or non-finite measurement, on an offset beyond the range, and when the final offset
 is above the caller's tolerance. The trim bench sets the code at 1.8 V and 27 C and holds it over
 the corner's own supply and temperature and the four ends of the ranges. Over 60 samples the
-pre-trim offset reached 26.8 mV and the held offset 2.95 mV; the bias ratio of the macro against
-a design copy was 0.945 to 1.049.
+pre-trim offset reached 21.5 mV and the held offset 3.24 mV; the bias ratio of the macro against
+a design copy was 0.920 to 1.048. On the 60 samples a corner of ``make yield`` the pre-trim offset
+reached 32.9 mV and the held offset 3.68 mV.
 
 The code is found once, in the dark, at 1.8 V and room temperature, and kept in the chip's fuses
 or registers. With light on pad_in the mean photocurrent would be trimmed away as offset. From
@@ -518,18 +619,21 @@ Layout
 
 .. image:: layout.png
 
-The core is drawn by ``layout/frontend_core.tcl`` (``make layout``), 228 um by 182 um, with the
+The core is drawn by ``layout/frontend_core.tcl`` (``make layout``), 148 um by 196 um, with the
 kit's device generators and explicit wiring. The replica is the mirror image of the signal stage
 about the vertical axis. The sinks, R_L and the degeneration resistors of the two input stages and
 the gain pair are cross-coupled quads with dummies, whose reflection maps signal onto replica; R_D
-alternate; the CMFB error pair and correction pfets are matched. Bias lines run along the axis,
-the supply rails cross it, and guard rings surround the input stages. ``signoff/frontend_core.toml``
+alternate; the CMFB error pair and correction pfets are matched. The pad clamps sit beside the
+ESD devices as mirror images, and each side holds one half of the load rail filter (a 200 Ohm
+resistor and a 5 pF nfet capacitor) on the vload rail, which crosses the axis. Bias lines run
+along the axis, vclamp on metal5 over vbcg and vbsink, the supply rails cross it, and guard rings
+surround the input stages. ``signoff/frontend_core.toml``
 checks it (Magic's rules and the kit's KLayout deck, netgen LVS, extraction) and holds its
 differential gain from pad_in at 10 MHz, loaded by the followers and biased by the bench at the
-typical bias current, to at least 70 dBOhm (71.5 dBOhm at worst, at ff).
+typical bias current, to at least 70 dBOhm (74.0 dBOhm at worst, at ff).
 
 The symmetry bench reads the extracted netlist. The capacitances of the mirrored nets differ by
-0.002 fF to vss and 0 to vdd at a and b, 0.03 and 0.015 fF at gp and gn, and 0.48 and 0.24 fF at
+0.004 fF to vss and 0 to vdd at a and b, 0.03 and 0.015 fF at gp and gn, and 0.48 and 0.24 fF at
 the two pins; the replica MIM's plate wiring adds 13.8 fF from pad_rep to vpd, and the MIM is
 sized so that with it the replica is 0.30 pF at tt.
 
@@ -539,20 +643,21 @@ Application notes
 pad_rep must be wired to an unbonded pad of the same cell as the signal pad, placed beside it, by
 a route of the same length and layers as pad_in's, so that both inputs carry the same pad, ESD and
 route capacitance. The benches model each pad and route as 100 fF. With 20 fF more on pad_rep the
-worst sample at ss gives 0.045 V/V of supply to output, and with 20 fF more on pad_in 0.032 V/V
-(``make route-margin``), so the two routes must match within 20 fF.
+worst of 20 samples at ss gives 0.023 V/V of supply to output, and with 20 fF more on pad_in
+0.021 V/V (``make route-margin``), against 0.022 V/V with equal routes, so a route mismatch of
+20 fF keeps the supply rejection well inside its limit.
 
 vpd must be clean. Ripple on it reaches the output differentially, because the replica MIM
 follows the capacitor corner while the photodiode does not (gain_vpd_vv of the psrr bench, up to
-0.27 V/V at ss).
+0.37 V/V at ss).
 
 The mean photocurrent reaches only the signal side, so the output carries its shift of about
-I_avg Z_T (18.8 to 22.0 mV for the 0 to 10 uA pattern, link bench). The limiting amplifier's
+I_avg Z_T (24.0 to 31.7 mV for the 0 to 10 uA pattern, link bench). The limiting amplifier's
 offset-cancellation loop must remove it, as in any DC-coupled receiver of this kind; the link
 bench slices at the mean of the settled levels for that reason.
 
-The output noise does not stop at 400 MHz. Between 400 MHz and 4 GHz the output carries 1.54 mV
-rms at tt (1.31 at ss, 1.67 at ff, eye_noise bench), more than the 1.03 mV of the band to
+The output noise does not stop at 400 MHz. Between 400 MHz and 4 GHz the output carries 1.56 mV
+rms at tt (1.36 at ss, 1.63 at ff, eye_noise bench), more than the 1.03 mV of the band to
 400 MHz. The noisy eye and the sensitivity estimates hold for a limiting amplifier whose noise
 bandwidth ends near 400 MHz; a wider one sees the rest.
 
@@ -565,17 +670,18 @@ Blocks
    * - Cell
      - Notes
    * - cg_input
-     - lvt common-gate device W 48 um L 0.25 um; sink W 150 um L 3 um in two halves with 418 Ohm
-       degeneration; R_L 1.0 kOhm in two halves; ESD by a kit n-diode to vss and a gate-tied pfet
-       to vdd
+     - lvt common-gate device W 48 um L 0.25 um at 0.3 mA; sink W 75 um L 3 um in two halves with
+       836 Ohm degeneration; R_L 1.8 kOhm in two halves from vload; ESD by a kit n-diode to vss and
+       a gate-tied pfet to vdd; overload clamp pfet W 80 um L 0.15 um to vss
    * - gain_stage
-     - lvt pair W 48 um L 0.35 um in halves, R_D 1.4 kOhm in two pieces, tail 30 units of the
+     - lvt pair W 24 um L 0.35 um in halves, R_D 1.4 kOhm in two pieces, tail 30 units of the
        vbtail reference; CMFB by resistive sense, a 20 uA error amplifier and pfets of W 96 um
    * - sf_buffer
      - nfet follower W 24 um L 0.3 um, sink 0.4 mA
    * - bias_gen
      - beta multiplier (K 4, core at L 2 um) with start-up; degenerated iref mirror for the sinks;
-       replica for vbcg; vcmref from a copy of I_b through 13 units of R_D
+       replica for vbcg, filtered by 100 kOhm into 1.8 pF; replica for the clamps' vclamp, 0.1 V
+       above the replica pad level; vcmref from a copy of I_b through 13 units of R_D
    * - trim_reference
      - current-mode bandgap, one pnp against eight, res_high_po W 2.85 um, start-up, vbdac diode
        of two DAC units
@@ -587,13 +693,17 @@ Blocks
 
 Departures from the plan: gain_stage has two more ports, cmfb_out and cmfb_in, and trim_reference
 two, loop_out and loop_in, each pair joined at the level above so that a bench can open the loop.
-bias_gen no longer has a vbdac port. The up ESD device is a gate-tied pfet, because the kit's
+bias_gen no longer has a vbdac port, and has a vclamp port for the pad clamps, which
+frontend_core and cg_input take too; cg_input also has a vload port, the top of R_L, which
+frontend_core feeds from its filter. The up ESD device is a gate-tied pfet, because the kit's
 pd2nw diode model drifts in ngspice transients. The sinks are degenerated, which the plan did not
-have, to meet the noise row.
+have, to meet the noise row, and are 225 um2 each rather than 450 um2, because a larger gate
+bypasses the degeneration above 100 MHz; their dVth term is 2.1 mV sigma at the output at tt.
 
 Open items
 ----------
 
-Every row of the specification is met on the sign-off run. The noise stretch row (250 nA) is
-missed at ff (278 nA) and gates nothing. The two sinks carry most of the input noise (158 nA each
-at ff in the model bench).
+Every row of the specification is met on the sign-off run, the noise stretch row included. Two
+parts of the specification are not built yet and stand in ``signoff/pending``: the duty-cycled
+receive mode (the enable pin, the sleep switches and the wake, sleep and burst benches), and the
+drawing of every block but the core, so the macro is not yet delivered as a hard macro.

@@ -3,9 +3,14 @@ Design review
 
 The plan was reviewed before design work, and a second reading of the plan added three cases
 (R1 to R3). A second round (DR13 to DR17) was held on the trim reference and the drawn core, and
-runs of the first cut outside CI added four cases (F1 to F4), and the noisy eye run a fifth (F5). Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. Rows of
-signoff/dilvex.toml are named as the configuration names them.
+runs of the first cut outside CI added four cases (F1 to F4), and the noisy eye run a fifth (F5).
+A third round (DR18 to DR24) was held on the duty-cycled receive mode, the rescaled input stages
+and the whole macro's layout, and a fourth (DR25 to DR31) on a mean-current loop that the plan
+then deferred. Runs of the landed macro outside CI added two more cases (F6, F7). Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. Rows of signoff/dilvex.toml are named as the configuration names them. A finding on a part
+that is not built yet names its signoff/pending key and has no covering run until the part is
+built.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +26,10 @@ signoff/dilvex.toml are named as the configuration names them.
        which does not track the DAC over temperature, so a code set at 27 C and held at -40 C can
        miss 6 mV at ss.
      - serious
-     - Sinks of W 150 um L 3 um (450 um2), and 418 Ohm of source degeneration, which cuts the dVth
-       term by about 2.6. The trim bench holds the code at -40 C and 85 C at both supply ends.
+     - Sinks of L 3 um with source degeneration, which cuts the dVth term. At the rescaled 0.3 mA
+       they are W 75 um (225 um2) with 836 Ohm, since a larger gate bypasses the degeneration
+       (F7); the model bench puts their term at 2.1 mV sigma at the output at tt. The trim bench
+       holds the code at -40 C and 85 C at both supply ends; the worst held offset is 3.24 mV.
      - trim bench, offset_trimmed at every corner, 20 samples
    * - DR2
      - The 5 uA mean photocurrent reaches only the signal side and shifts the output by about
@@ -34,8 +41,8 @@ signoff/dilvex.toml are named as the configuration names them.
    * - DR3
      - Flicker noise left out of the budget: sinks at L 1 um alone add about 157 nA.
      - serious
-     - The noise bench integrates from 1 kHz with the kit's flicker models. Sinks at L 3 um and
-       450 um2 with degeneration; the pair at W 64 um L 0.5 um.
+     - The noise bench integrates from 1 kHz with the kit's flicker models. Sinks at L 3 um with
+       836 Ohm of degeneration. The input noise is 150 to 205 nA over corners and crossings.
      - noise bench, noise at every corner
    * - DR4
      - Faults aimed at benches with mismatch samples rerun 60 simulations each, and CI overruns.
@@ -59,13 +66,14 @@ signoff/dilvex.toml are named as the configuration names them.
      - Node a carries the pair's Cgs and Miller capacitance, about 245 fF, so its pole is near
        650 MHz.
      - minor
-     - Budget corrected. With the larger pair the bandwidth is 367 to 437 MHz.
+     - Budget corrected. With R_L 1.8 kOhm the pair is W 24 um L 0.35 um, and the extracted
+       bandwidth is 404 to 461 MHz at the corners and 346 MHz at worst over the crossings.
      - ac bench, bandwidth
    * - DR8
      - CMFB sense and correction devices load R_D, so A_d falls to 3.6 to 3.8.
      - minor
      - Sense resistors of about 19 kOhm, correction pfets of W 96 um L 1 um in saturation; the
-       transimpedance is 71.0 dBOhm at ff.
+       transimpedance is 73.7 dBOhm at ff.
      - ac bench, transimpedance at ff
    * - DR9
      - The LSB tracks R_D, so the range at ff is about +-51 mV.
@@ -143,8 +151,9 @@ signoff/dilvex.toml are named as the configuration names them.
      - serious
      - The core is drawn as the mirror image of itself about its axis: sinks, R_L, degeneration and
        the gain pair as cross-coupled quads with dummies, R_D alternating, the CMFB pair and
-       correction pfets matched, crossings that change layer alike. The extracted a and b differ
-       by 0.002 fF to vss and 0 to vdd, gp and gn by 0.03 fF, the pads by 0.48 fF.
+       correction pfets matched, crossings that change layer alike; the pad clamps and the two
+       halves of the load rail filter are mirror images too. The extracted a and b differ by
+       0.004 fF to vss and 0 to vdd, gp and gn by 0.03 fF, the pads by 0.48 fF.
      - symmetry bench and its six rows; frontend_core.toml drc, lvs, pex
    * - DR16
      - The psrr bench at code 0 sees no steered segment, while a trimmed part hangs its segments on
@@ -152,7 +161,8 @@ signoff/dilvex.toml are named as the configuration names them.
      - serious
      - Already handled in the first cut (R1): every sample runs at its trimmed code and at -15 and
        +15, and the steering gates run from a filtered rail. On the extracted core the worst of 20
-       samples is 0.017, 0.039 and 0.024 V/V at tt, ss and ff.
+       samples is 0.012, 0.022 and 0.015 V/V at tt, ss and ff, most of it at the full-scale
+       codes.
      - psrr bench, supply_rejection
    * - DR17
      - With the bond pads in the pad ring and pad_rep not a pin, only the signal side carries a
@@ -160,7 +170,7 @@ signoff/dilvex.toml are named as the configuration names them.
      - serious
      - pad_rep is a macro pin, to be wired to an unbonded pad of the same cell by a route of equal
        length and layers. The benches load both pins with the same ring pad model. With 20 fF more
-       route on pad_rep the worst sample at ss is 0.045 V/V, and with 20 fF more on pad_in 0.032
+       route on pad_rep the worst sample at ss is 0.023 V/V, and with 20 fF more on pad_in 0.021
        V/V.
      - psrr bench; make route-margin; datasheet, application notes
    * - F1
@@ -197,11 +207,89 @@ signoff/dilvex.toml are named as the configuration names them.
    * - F5
      - The eye bench is noiseless, because devices are silent in transient, so its 99.8% shows
        intersymbol interference alone. With the input noise injected, the output also carries
-       1.54 mV rms between 400 MHz and 4 GHz at tt, more than the 1.03 mV of the band to 400 MHz.
+       1.56 mV rms between 400 MHz and 4 GHz at tt, more than the 1.03 mV of the band to 400 MHz.
      - moderate
      - The eye_noise bench injects the noise bench's input density from 1 to 400 MHz as a seeded
-       current and measures 87.7 to 90.5%; the model predicts 85.6 to 89.1%. The datasheet states
+       current and measures 90.8 to 92.9%; the model predicts 89.4 to 92.0%. The datasheet states
        that the noisy eye and sensitivity estimates hold for a limiting amplifier whose noise
        bandwidth ends near 400 MHz. No circuit change, because the specification's noise row
        integrates to 400 MHz.
      - eye_noise bench at every corner; model bench; datasheet, application notes
+   * - DR18
+     - With every mirror output cut, the two references still draw about 81 uA at tt and 109 uA at
+       ff asleep, over the 100 uA sleep row, and a reference run at reduced current cannot return
+       within 20 ns.
+     - serious
+     - Open: the duty-cycled mode is not built (signoff/pending receive_mode). The plan keeps both
+       references awake at lowered current, with the sleep current budgeted branch by branch.
+     - none yet; sleep bench with the mode
+   * - DR19
+     - Stopping the sinks or the DAC units moves their gate lines by their channel charge, which
+       the filters cannot return within 20 ns; the sinks come back 40% low or 90% high.
+     - serious
+     - Open with the duty-cycled mode (receive_mode): lines driven at low impedance after their
+       filters, currents printed 20 ns after a wake and after a 1 ns glitch.
+     - none yet; wake bench with the mode
+   * - DR20
+     - At 0.3 mA the sink alone takes about 4.7 ns to pull an overloaded pad back from the ESD
+       junction, so the first bit after a burst reads as a one. The 0.6 mA design already failed
+       that bit at every corner.
+     - serious
+     - A pfet clamp on each pad, mirror images, gated from a replica in bias_gen referred to the
+       replica pad level, so it conducts from about 0.1 V above the pad (0.5 uA of leakage at tt,
+       2.9 uA at ff, 85 C), and a common-gate device of W 48 um for a faster settling of the pad.
+       The first bit keeps 8.5 mV of margin at the slowest crossing. The clamps are equal on both
+       pads in the psrr run. See doc/failures/overload-recovery.md.
+     - overload bench, overload_recovery at every corner; make crossings
+   * - DR21
+     - The mean photocurrent's output shift returns at every wake, while a limiting amplifier's
+       offset loop slow enough for the data gains only about 12% of it in 20 ns.
+     - serious
+     - Open with the duty-cycled mode (receive_mode): bursts sliced at a threshold held from a
+       continuous acquisition, with the limiting amplifier's hold stated in the datasheet.
+     - none yet; burst and wake benches with the mode
+   * - DR22
+     - The benches take the decoder from the project's own synthesis while the stock flow
+       synthesises it again with hold buffers, so LVS of the whole macro must fail.
+     - serious
+     - Open with the macro's layout (signoff/pending macro_layout): the flow's final netlist as the
+       one decoder netlist for every bench, the gate-level run and LVS.
+     - none yet; top-level LVS with the macro
+   * - DR23
+     - Bursts as separate runs of the link bench would take CI to about 250 core-minutes.
+     - minor
+     - Open with the duty-cycled mode (receive_mode): successive events in one run, the wake delay
+       search as a make target. Today CI takes the time recorded in the README.
+     - README, CI time
+   * - DR24
+     - A sleep switch in one output's path gated from vdd follows the supply ripple on that output
+       alone.
+     - minor
+     - Open with the duty-cycled mode (receive_mode): the DAC stopped through its steering logic on
+       the filtered rail.
+     - none yet; psrr with the mode's switches
+   * - DR25 to DR31
+     - A mean-current loop into the replica input: loop gain set by one device's gm, psrr and noise
+       runs with the loop off, charge on pad_rep asleep, the loop's own offset, wind-up after an
+       overload, benches started before acquisition, no high-pass in the model.
+     - serious (DR25 to DR29), minor (DR30, DR31)
+     - No fix: the loop is deferred and is not part of the plan. The findings stand for its design.
+     - none; no loop is built
+   * - F6
+     - On 60 samples of a draw that CI does not use, the supply rejection of the 0.6 mA design
+       reached 0.049 V/V at ss, against 0.039 V/V on the sign-off seeds: pad ripple on unequal pad
+       capacitances and the common mode of a and b turned into a difference by mismatch.
+     - serious
+     - Both R_L from one rail filtered by 100 Ohm and about 10 pF, vbcg through 100 kOhm into
+       1.8 pF. The same draw gives 0.027 V/V at ss and 0.023 V/V at ff. See
+       doc/failures/supply-rejection-other-draws.md.
+     - make yield (60 samples, ss and ff); psrr bench, supply_rejection; make supply-paths
+   * - F7
+     - The noise stretch row was missed at ff (278 nA), two thirds of it from the sinks; at half
+       the current the first rescaled sinks barely helped, because their gate capacitance bypassed
+       the doubled degeneration above 76 MHz.
+     - moderate
+     - Input stages at 0.3 mA a side with R_L 1.8 kOhm and 836 Ohm of degeneration, sinks of
+       W 75 um L 3 um. Noise 150 to 205 nA at every corner and crossing, held by the project's own
+       row at 250 nA. See doc/failures/sink-gate-bypass.md.
+     - noise bench, noise_stretch and noise_held at every corner; make crossings

@@ -72,80 +72,105 @@ proc in_pin {name layer x1 y1 x2 y2} {
 
 proc draw_input_stages {} {
     load fc_input
-    set half 114.0
+    set half 74.0
     set stage {-1 sig 1 rep}
     # rows: sinks, degeneration above and below them, R_L, common gate
     set yb 31.1; set yt 38.3
     set yrb 25.545; set yrt 43.855
-    set ylb 53.95; set ylt 68.67
-    set ycg 79.97; set yesd 11.5
-    set xpad 46.0; set ytop 86.0
+    set ylb 57.47; set ylt 79.23
+    set ycg 94.05; set yesd 11.5
+    set xpad 46.0; set ytop 100.08
+    set ycf 69.5
     # R_L end contacts: a, mid above the gap, mid below it
-    set ya [expr {$ylt + 4.78}]; set ymt [expr {$ylt - 4.78}]; set ymb [expr {$ylb + 4.78}]
+    set ya [expr {$ylt + 8.3}]; set ymt [expr {$ylt - 8.3}]; set ymb [expr {$ylb + 8.3}]
 
     # sinks: [sig rep] over [rep sig], dummies at the row ends
     foreach s {-1 1} {
         set o [expr {$s < 0 ? 0 : "h"}]
         set top [dict get $stage $s]
         set bot [dict get $stage [expr {-$s}]]
-        in_place in_msink1_$top $o [expr {$s * 55.495}] $yt nfet_01v8 w 2.5 l 3 nf 30 guard 0
-        in_place in_msink2_$bot $o [expr {$s * 55.495}] $yb nfet_01v8 w 2.5 l 3 nf 30 guard 0
+        in_place in_msink1_$top $o [expr {$s * 30.82}] $yt nfet_01v8 w 2.5 l 3 nf 15 guard 0
+        in_place in_msink2_$bot $o [expr {$s * 30.82}] $yb nfet_01v8 w 2.5 l 3 nf 15 guard 0
         foreach y [list $yt $yb] n {t b} {
-            in_place in_msink_dummy_${n}_$top $o [expr {$s * 108.825}] $y nfet_01v8 w 2.5 l 3 nf 2 guard 0
+            in_place in_msink_dummy_${n}_$top $o [expr {$s * 59.47}] $y nfet_01v8 w 2.5 l 3 nf 2 guard 0
         }
-        in_place in_rs1_$top 90 [expr {$s * 11.83}] $yrt res_high_po_5p73 l 13.5 guard 0
-        in_place in_rs2_$bot 90 [expr {$s * 11.83}] $yrb res_high_po_5p73 l 13.5 guard 0
+        in_place in_rs1_$top 90 [expr {$s * 19.2}] $yrt res_high_po_5p73 l 28.24 guard 0
+        in_place in_rs2_$bot 90 [expr {$s * 19.2}] $yrb res_high_po_5p73 l 28.24 guard 0
         foreach y [list $yrt $yrb] n {t b} {
-            in_place in_rs_dummy_${n}_$top 90 [expr {$s * 30.09}] $y res_high_po_5p73 l 13.5 guard 0
+            in_place in_rs_dummy_${n}_$top 90 [expr {$s * 52.2}] $y res_high_po_5p73 l 28.24 guard 0
         }
-        in_place in_rl2_$top $o [expr {$s * 5.0}] $ylt res_high_po_5p73 l 7.56 guard 0
-        in_place in_rl1_$bot $o [expr {$s * 5.0}] $ylb res_high_po_5p73 l 7.56 guard 0
+        in_place in_rl2_$top $o [expr {$s * 5.0}] $ylt res_high_po_5p73 l 14.6 guard 0
+        in_place in_rl1_$bot $o [expr {$s * 5.0}] $ylb res_high_po_5p73 l 14.6 guard 0
         foreach y [list $ylt $ylb] n {t b} {
-            in_place in_rl_dummy_${n}_$top $o [expr {$s * 11.21}] $y res_high_po_5p73 l 7.56 guard 0
+            in_place in_rl_dummy_${n}_$top $o [expr {$s * 11.21}] $y res_high_po_5p73 l 14.6 guard 0
         }
         in_place in_mcg_$top $o [expr {$s * 5.0}] $ycg nfet_01v8_lvt w 8 l 0.25 nf 6 guard 0
         in_place in_mesd_$top $o [expr {$s * 42.0}] $yesd pfet_01v8 w 10 l 0.5 nf 4 guard 1
         in_place in_dn_$top $o [expr {$s * 35.0}] $yesd diode_pw2nd_05v5 w 5 l 8
+        in_place in_mcl_$top $o [expr {$s * 26.0}] $yesd pfet_01v8 w 5 l 0.15 nf 16 guard 1
+        # load filter: cap halves gate to gate
+        set oi [expr {$s < 0 ? "90h" : "90"}]
+        set oo [expr {$s < 0 ? "90" : "90h"}]
+        in_place in_cf1_$top $oi [expr {$s * 19.8}] $ycf nfet_01v8 w 8 l 10 nf 4 guard 0 topc 1 botc 0
+        in_place in_cf2_$top $oo [expr {$s * 29.37}] $ycf nfet_01v8 w 8 l 10 nf 4 guard 0 topc 1 botc 0
+        in_place in_rf_$top $o [expr {$s * 65.5}] 51.29 res_high_po_5p73 l 2.24 guard 0
     }
     # plate edges on the left and below stay where the pad_rep and vpd wiring meets them
     in_place in_crep 0 54.55 [expr {$yesd - 0.15}] cap_mim_m3_1 w 11.8 l 11.8
 
     # rails and guard rings
-    foreach {y1 y2} {1.5 4.0 20.75 23.25 47.9 50.4} {
+    foreach {y1 y2} {1.5 4.0 20.75 23.25} {
         in_rect metal2 -$half $y1 $half $y2
     }
-    in_ring -112.9 22.0 112.9 47.4
+    # vload rail, 0.3 mA a side
+    in_rect metal2 -68.43 47.9 68.43 50.4
+    in_ring -69.1 22.0 69.1 47.4
     in_ring -14.76 47.4 14.76 [expr {$ytop - 1.0}]
-    in_rect metal1 -112.9 21.81 112.9 22.19
-    in_rect via1 -112.5 21.87 112.5 22.13
+    foreach {u1 u2} {14.76 34.5 34.5 69.1} {
+        in_ring -$u2 47.4 -$u1 [expr {$ytop - 1.0}]
+        in_ring $u1 47.4 $u2 [expr {$ytop - 1.0}]
+    }
+    in_rect metal1 -69.1 21.81 69.1 22.19
+    in_rect via1 -68.7 21.87 68.7 22.13
 
     foreach s {-1 1} {
         # sink straps: drains on the upper half of each row, sources on the lower
         foreach y [list $yt $yb] ud {1.3 2.3} us {3.3 4.3} {
-            in_mrect $s metal2 $ud [expr {$y + 0.2}] 101.685 [expr {$y + 1.05}]
-            in_mrect $s metal2 $us [expr {$y - 1.05}] 104.975 [expr {$y - 0.2}]
-            for {set j 0} {$j <= 30} {incr j} {
-                set u [expr {55.495 + ($j - 15) * 3.29}]
+            in_mrect $s metal2 $ud [expr {$y + 0.2}] 55.625 [expr {$y + 1.05}]
+            in_mrect $s metal2 $us [expr {$y - 1.05}] 52.335 [expr {$y - 0.2}]
+            for {set j 0} {$j <= 15} {incr j} {
+                set u [expr {30.82 + ($j - 7.5) * 3.29}]
                 set y1 [expr {$j % 2 ? $y + 0.25 : $y - 1.0}]
                 in_mrect $s metal1 [expr {$u - 0.13}] [expr {$y1 - 0.06}] [expr {$u + 0.13}] [expr {$y1 + 0.81}]
                 in_mrect $s via1 [expr {$u - 0.13}] $y1 [expr {$u + 0.13}] [expr {$y1 + 0.75}]
             }
             # dummies tied to vss and the ring
-            in_mrect $s metal1 105.39 [expr {$y + 1.19}] 112.9 [expr {$y + 1.64}]
-            in_mrect $s metal1 105.39 [expr {$y - 1.64}] 112.9 [expr {$y - 1.19}]
+            in_mrect $s metal1 56.035 [expr {$y + 1.19}] 69.1 [expr {$y + 1.64}]
+            in_mrect $s metal1 56.035 [expr {$y - 1.64}] 69.1 [expr {$y - 1.19}]
         }
         # degeneration: outer ends and dummies to the ring
-        foreach u1 {18.6 21.37 36.86} {
+        foreach u1 {33.35 36.11 66.35} {
             in_mrect $s metal1 $u1 46.6 [expr {$u1 + 1.95}] 47.4
             in_mrect $s metal1 $u1 22.0 [expr {$u1 + 1.95}] 22.8
         }
-        # R_L: vdd ends on the rail, dummies to the ring
+        # R_L: vload ends on the rail, dummies to the ring
         in_mrect $s via1 2.6 48.4 7.4 49.95
         foreach yc [list $ylt $ylb] {
-            foreach d {-5.8 3.755} {
+            foreach d {-9.32 7.275} {
                 in_mrect $s metal1 14.0 [expr {$yc + $d}] 14.8 [expr {$yc + $d + 2.045}]
             }
         }
+        # load filter: gate spine, channels, vdd feed
+        in_mrect $s metal1 23.805 48.0 25.365 [expr {$ycf + 20.415}]
+        in_mrect $s via1 23.9 48.2 25.27 50.2
+        foreach d {-20.58 -10.29 0 10.29 20.58} {
+            in_mrect $s metal1 14.76 [expr {$ycf + $d - 0.115}] 15.7 [expr {$ycf + $d + 0.115}]
+            in_mrect $s metal1 33.47 [expr {$ycf + $d - 0.115}] 34.5 [expr {$ycf + $d + 0.115}]
+        }
+        in_mrect $s via1 62.8 48.4 68.2 49.95
+        in_mrect $s via1 62.8 52.6 68.2 54.2
+        in_mrect $s metal2 62.635 52.4 71.0 54.43
+        in_mrect $s via2 70.1 52.6 70.9 54.2
         # common gate: drain strap for a, source strap out to the pad route
         in_mrect $s metal2 3.78 [expr {$ycg + 0.3}] 6.22 [expr {$ycg + 3.5}]
         in_mrect $s metal2 3.25 [expr {$ycg - 3.5}] 6.75 [expr {$ycg - 0.3}]
@@ -187,14 +212,32 @@ proc draw_input_stages {} {
         in_mrect $s via1 44.1 5.6 44.7 6.25
         in_mrect $s metal1 32.9 15.78 37.1 22.19
         in_mrect $s mcon 33.0 15.84 37.0 16.01
+        # clamp: pad strap, drains, gates, well
+        in_mrect $s metal2 22.51 9.1 34.0 11.3
+        in_mrect $s metal2 32.6 9.1 34.0 12.0
+        in_mrect $s metal2 22.03 11.7 29.97 13.9
+        in_mrect $s metal2 25.0 13.7 27.0 20.75
+        for {set k 0} {$k <= 16} {incr k} {
+            set u [expr {26.0 + ($k - 8) * 0.48}]
+            set y1 [expr {$k % 2 ? 9.2 : 11.8}]
+            in_mrect $s metal1 [expr {$u - 0.13}] [expr {$y1 - 0.06}] [expr {$u + 0.13}] [expr {$y1 + 2.06}]
+            in_mrect $s via1 [expr {$u - 0.13}] $y1 [expr {$u + 0.13}] [expr {$y1 + 2.0}]
+        }
+        in_mrect $s metal1 21.55 14.205 29.3 14.435
+        in_mrect $s metal1 21.55 8.565 29.78 8.795
+        in_mrect $s metal1 21.55 8.565 21.85 14.435
+        in_mrect $s metal1 22.3 8.055 30.3 8.285
+        in_mrect $s mcon 22.4 8.085 30.2 8.255
+        in_mrect $s metal1 27.0 7.3 30.0 8.285
+        in_mrect $s via1 27.1 7.4 29.9 7.9
+        in_mrect $s metal2 27.0 1.5 30.0 8.0
         # vdd rails joined at the outer ends
-        in_mrect $s metal3 110.0 1.5 111.0 50.4
-        in_stack [expr {$s * 110.5}] 2.75 2 3 0.6 0.6
-        in_stack [expr {$s * 110.5}] 49.15 2 3 0.6 0.6
+        in_mrect $s metal3 70.0 1.5 71.0 54.43
+        in_stack [expr {$s * 70.5}] 2.75 2 3 0.6 0.6
     }
 
     # crossings at the axis, each net down on metal3 and across on metal2
-    foreach s {-1 1} tpad {35.4 34.0} tsrc {34.7 33.3} tmid {61.9 60.7} {
+    foreach s {-1 1} tpad {35.4 34.0} tsrc {34.7 33.3} tmid {68.94 67.74} {
         set n [expr {-$s}]
         in_stack [expr {$s * 1.5}] [expr {$yt + 0.625}] 2 3
         in_cross [expr {$s * 1.5}] [expr {$yt + 0.625}] $tpad [expr {$n * 2.5}] [expr {$yb + 0.625}]
@@ -211,12 +254,18 @@ proc draw_input_stages {} {
 
     # bias lines along the axis
     foreach y [list [expr {$yt + 1.525}] [expr {$yt - 1.525}] [expr {$yb + 1.525}] [expr {$yb - 1.525}]] {
-        in_rect metal1 -104.685 [expr {$y - 0.115}] 104.685 [expr {$y + 0.115}]
+        in_rect metal1 -55.335 [expr {$y - 0.115}] 55.335 [expr {$y + 0.115}]
         in_stack 0 $y 1 3
     }
     in_rect metal3 -0.5 [expr {$yb - 1.825}] 0.5 $ytop
     in_rect metal4 -0.5 [expr {$ycg - 0.5}] 0.5 $ytop
     in_rect metal4 -2.26 [expr {$ycg - 0.5}] 2.26 [expr {$ycg + 0.5}]
+    # vclamp down the axis
+    in_rect metal5 -0.8 [expr {$yesd - 0.8}] 0.8 $ytop
+    in_rect metal1 -21.85 [expr {$yesd - 0.15}] 21.85 [expr {$yesd + 0.15}]
+    in_stack 0 $yesd 1 4
+    in_rect metal4 -0.7 [expr {$yesd - 0.7}] 0.7 [expr {$yesd + 0.7}]
+    in_rect via4 -0.6 [expr {$yesd - 0.6}] 0.6 [expr {$yesd + 0.6}]
 
     # replica MIM: top plate to pad_rep, bottom plate to vpd
     in_rect metal4 [expr {$xpad - 0.5}] 11.0 48.6 12.0
@@ -230,6 +279,7 @@ proc draw_input_stages {} {
     in_pin b metal2 4.5 [expr {$ytop - 1}] 5.5 $ytop
     in_pin vbsink metal3 -0.5 [expr {$ytop - 1}] 0.5 $ytop
     in_pin vbcg metal4 -0.5 [expr {$ytop - 1}] 0.5 $ytop
+    in_pin vclamp metal5 -0.8 [expr {$ytop - 1}] 0.8 $ytop
     in_pin vdd metal2 -$half 1.5 [expr {2 - $half}] 4.0
     in_pin vss metal2 -$half 20.75 [expr {2 - $half}] 23.25
 }
@@ -322,31 +372,31 @@ namespace eval gain {
         select area
         delete
         select clear
-        set pair_half {w 6 l 0.35 nf 4 guard 0 topc 1 botc 0}
+        set pair_half {w 6 l 0.35 nf 2 guard 0 topc 1 botc 0}
         set pair_dummy {w 6 l 0.35 nf 1 guard 0 topc 0 botc 1}
 
         # gain pair quad: signal halves top left and bottom right, spare room above it in the ring
         set ym 11.49
         foreach {name dx y orient} {g_m1a -1 15.825 v  g_m2a 1 15.825 180  g_m2b -1 7.155 0  g_m1b 1 7.155 h} {
-            device $name nfet_01v8_lvt [expr {1.725 * $dx}] $y $orient $pair_half
+            device $name nfet_01v8_lvt [expr {1.085 * $dx}] $y $orient $pair_half
         }
         foreach {name dx y orient} {g_dummy1 -1 16.135 v  g_dummy2 1 16.135 180  g_dummy3 -1 6.845 0  g_dummy4 1 6.845 h} {
-            device $name nfet_01v8_lvt [expr {4.015 * $dx}] $y $orient $pair_dummy
+            device $name nfet_01v8_lvt [expr {2.735 * $dx}] $y $orient $pair_dummy
         }
         # gate bars, dummies tied to the ring
-        pair m1 -2.84 10.16 -0.61 10.39
-        pair m1 -2.84 12.59 -0.61 12.82
-        pair m1 -4.45 3.61 -3.58 4.1
-        pair m1 -6.0 3.61 -4.45 3.91
-        pair m1 -4.45 18.9 -3.58 19.37
-        pair m1 -6.0 19.07 -4.45 19.37
+        pair m1 -1.56 10.16 -0.61 10.39
+        pair m1 -1.56 12.59 -0.61 12.82
+        pair m1 -3.17 3.61 -2.3 4.1
+        pair m1 -6.0 3.61 -3.17 3.91
+        pair m1 -3.17 18.9 -2.3 19.37
+        pair m1 -6.0 19.07 -3.17 19.37
         ring psc -6.05 0.8 6.05 24.5
         # gates: a on metal1 left of the axis, b on metal2
         pair m1 -5.16 [expr {$ym - 0.15}] -0.45 [expr {$ym + 0.15}]
-        pair m2 -1.875 [expr {$ym - 0.15}] -0.45 [expr {$ym + 0.15}]
-        pair m1 -1.875 [expr {$ym - 0.15}] -1.575 12.7
-        pair m2 -1.875 10.32 -1.575 [expr {$ym + 0.15}]
-        foreach x {-1.725 1.725} { via1 $x 10.32 }
+        pair m2 -1.235 [expr {$ym - 0.15}] -0.45 [expr {$ym + 0.15}]
+        pair m1 -1.235 [expr {$ym - 0.15}] -0.935 12.7
+        pair m2 -1.235 10.32 -0.935 [expr {$ym + 0.15}]
+        foreach x {-1.085 1.085} { via1 $x 10.32 }
         swap $ym
         foreach x {-5.0 5.0} {
             via1 $x $ym
@@ -356,22 +406,19 @@ namespace eval gain {
         }
         # tail straps and risers to the tail device
         foreach y {6.0 16.98} {
-            rect m2 -3.17 [expr {$y - 0.25}] 3.17 [expr {$y + 0.25}]
-            foreach x {-3.005 -1.725 -0.445 0.445 1.725 3.005} { via1 $x $y }
+            rect m2 -1.89 [expr {$y - 0.25}] 1.89 [expr {$y + 0.25}]
+            foreach x {-1.725 -0.445 0.445 1.725} { via1 $x $y }
             foreach x {-1.6 1.6} { via2 $x $y }
         }
         pair m3 -1.8 6.0 -1.4 26.6
         # drains: bottom row into a crossing below it, top row straight out
-        foreach x {-2.365 -1.085} {
-            pair m1 [expr {$x - 0.115}] 2.15 [expr {$x + 0.115}] 4.0
-            pair m1 [expr {$x - 0.115}] 18.98 [expr {$x + 0.115}] 19.63
-        }
-        pair m1 -2.48 2.15 -0.45 2.45
+        pair m1 -1.2 2.15 -0.97 4.0
+        pair m1 -1.2 18.98 -0.97 19.63
+        pair m1 -1.2 2.15 -0.45 2.45
         pair m2 -10.69 2.15 -0.45 2.45
         swap 2.3
-        pair m1 -2.48 19.33 -0.97 19.63
-        foreach x {-1.725 1.725} { via1 $x 19.48 }
-        pair m2 -10.69 19.33 -1.565 19.63
+        foreach x {-1.085 1.085} { via1 $x 19.48 }
+        pair m2 -10.69 19.33 -0.925 19.63
         foreach x {-10.5 10.5} { via2 $x 2.3; via2 $x 19.48 }
 
         # tail device on the axis
@@ -532,6 +579,7 @@ namespace eval gain {
         pin vcmref m3 3.0 25.135 3.6 93.5 8
         pin vbcg m4 -0.5 0 0.5 93.5 9
         pin vbsink m3 -0.5 0 0.5 93.5 10
+        pin vclamp m5 -0.8 0 0.8 93.5 11
         foreach y {25.325 35.675} { via1 -3.3 $y; via2 -3.3 $y }
     }
 }
@@ -567,40 +615,42 @@ draw_gain_stage
 load frontend_core
 box 0 0 0 0
 getcell fc_input child 0 0 parent 0 0
-set y0 88.0
+set y0 102.08
 getcell fc_gain child 0 0 parent 0 [format %.3fum $y0]
 set top [expr {$y0 + 93.5}]
 
 # a, b and the axis lines across the gap
-foreach x {-5.0 5.0} { top_rect metal2 [expr {$x - 0.5}] 85.0 [expr {$x + 0.5}] [expr {$y0 + 1.0}] }
-top_rect metal3 -0.5 85.0 0.5 [expr {$y0 + 1.0}]
-top_rect metal4 -0.5 85.0 0.5 [expr {$y0 + 1.0}]
+foreach x {-5.0 5.0} { top_rect metal2 [expr {$x - 0.5}] 99.08 [expr {$x + 0.5}] [expr {$y0 + 1.0}] }
+top_rect metal3 -0.5 99.08 0.5 [expr {$y0 + 1.0}]
+top_rect metal4 -0.5 99.08 0.5 [expr {$y0 + 1.0}]
+top_rect metal5 -0.8 99.08 0.8 [expr {$y0 + 1.0}]
 
 # supply rails of the gain stage out to the core's edges, joined to the input stages' rails
 foreach {y1 y2} [list [expr {$y0 + 29.4}] [expr {$y0 + 31.4}] [expr {$y0 + 90.0}] [expr {$y0 + 92.0}]] {
-    top_rect metal2 -114.0 $y1 114.0 $y2
+    top_rect metal2 -74.0 $y1 74.0 $y2
 }
 foreach s {-1 1} {
-    top_rect metal3 [expr {$s * 110.0}] 48.0 [expr {$s * 111.0}] [expr {$y0 + 92.0}]
-    foreach y {1.0 1.6} { via_stack [expr {$s * 110.5}] [expr {$y0 + 90.4 + $y}] 2 3 }
-    top_rect metal3 [expr {$s * 112.5}] 20.75 [expr {$s * 113.5}] [expr {$y0 + 31.4}]
-    foreach y [list 21.4 22.6 [expr {$y0 + 30.0}] [expr {$y0 + 30.8}]] { via_stack [expr {$s * 113.0}] $y 2 3 }
+    top_rect metal3 [expr {$s * 70.0}] 48.0 [expr {$s * 71.0}] [expr {$y0 + 92.0}]
+    foreach y {1.0 1.6} { via_stack [expr {$s * 70.5}] [expr {$y0 + 90.4 + $y}] 2 3 }
+    top_rect metal3 [expr {$s * 72.5}] 20.75 [expr {$s * 73.5}] [expr {$y0 + 31.4}]
+    foreach y [list 21.4 22.6 [expr {$y0 + 30.0}] [expr {$y0 + 30.8}]] { via_stack [expr {$s * 73.0}] $y 2 3 }
 }
 
 # ports
 top_pin pad_in metal3 -46.5 0 -45.5 1.0
 top_pin pad_rep metal3 45.5 0 46.5 1.0
 top_pin vpd metal3 54.2 0 55.2 1.0
-top_pin vdd metal2 -114.0 [expr {$y0 + 90.0}] -112.0 [expr {$y0 + 92.0}]
-top_pin vss metal2 -114.0 [expr {$y0 + 29.4}] -112.0 [expr {$y0 + 31.4}]
+top_pin vdd metal2 -74.0 [expr {$y0 + 90.0}] -72.0 [expr {$y0 + 92.0}]
+top_pin vss metal2 -74.0 [expr {$y0 + 29.4}] -72.0 [expr {$y0 + 31.4}]
 top_pin gn metal2 -11.0 [expr {$top - 1.0}] -10.0 $top
 top_pin gp metal2 10.0 [expr {$top - 1.0}] 11.0 $top
 top_pin vbtail metal3 -3.6 [expr {$top - 1.0}] -3.0 $top
 top_pin vcmref metal3 3.0 [expr {$top - 1.0}] 3.6 $top
 top_pin vbcg metal4 -0.5 [expr {$top - 1.0}] 0.5 $top
 top_pin vbsink metal3 -0.5 [expr {$top - 1.0}] 0.5 $top
-top_pin a metal2 -5.5 86.0 -4.5 87.0
-top_pin b metal2 4.5 86.0 5.5 87.0
+top_pin vclamp metal5 -0.8 [expr {$top - 1.0}] 0.8 $top
+top_pin a metal2 -5.5 100.08 -4.5 101.08
+top_pin b metal2 4.5 100.08 5.5 101.08
 
 select top cell
 writeall force

@@ -126,8 +126,8 @@ def test_common_gate_noise_is_held_off_by_an_open_pad():
 
 def test_offset_terms():
     chain = hand_chain(1e9, 1e9)
-    chain.mismatch = mismatch(sink_current=0.6e-3, load_sigma=0.003)
-    assert model.offset_sigma(chain) == pytest.approx(math.sqrt(2) * 0.6e-3 * 1000 * 0.003 * 3.2, rel=1e-9)
+    chain.mismatch = mismatch(load_drop=0.6, load_sigma=0.003)
+    assert model.offset_sigma(chain) == pytest.approx(math.sqrt(2) * 0.6 * 0.003 * 3.2, rel=1e-9)
     chain.mismatch = mismatch(pair_vth_sigma=1e-3, follower_vth_sigma=2e-3)
     assert model.offset_sigma(chain) == pytest.approx(math.sqrt(2) * math.hypot(1e-3 * 3.2, 2e-3 * 0.8), rel=1e-9)
     chain.mismatch = mismatch(drain_drop=0.4, drain_sigma=0.005, drain_resistance=1500)
@@ -415,3 +415,244 @@ def test_copied_cases_stay_readable(tmp_path):
     shutil.copy(results() / "rc_noise.raw", tmp_path)
     frequency, found = model.referred_density(tmp_path / "rc_noise.raw", {"all": ["xone.", "xfour."]})
     assert np.allclose(found["all"], FOUR_KT * 1.25e-3, rtol=1e-4)
+
+
+# supply paths on a chain whose poles are all far, so that A_d A_sf is 3.2 and R_out A_sf is 960 Ohm
+
+SUPPLY_GRID = np.logspace(6, math.log10(300e6), 51)
+
+
+def flat(level):
+    return np.full(SUPPLY_GRID.shape, level, dtype=complex)
+
+
+def gain_ripple(imbalance=0.0, **levels):
+    fields = dict(gain=0.0, output_imbalance=0.0, input_imbalance=0.0, drain=0.0, correction=0.0,
+                  correction_current=0.0, correction_slope=0.0)
+    fields.update(levels)
+    arrays = {name: flat(fields[name]) if np.isscalar(fields[name]) else fields[name]
+              for name in ("output_imbalance", "input_imbalance", "drain", "correction")}
+    return model.GainRipple(imbalance, fields["gain"], correction_current=fields["correction_current"],
+                            correction_slope=fields["correction_slope"], **arrays)
+
+
+def supply_chain(pad=0.0, load=0.0, zero=None, plus=None, minus=None, dac_plus=0.0, dac_minus=0.0, **values):
+    chain = hand_chain(1e14, 1e14)
+    chain.mismatch = mismatch(**values)
+    points = {0: zero or gain_ripple(), 15: plus or gain_ripple(-0.075), -15: minus or gain_ripple(0.075)}
+    chain.supply = model.Supply(SUPPLY_GRID, model.InputRipple(flat(pad), flat(load)), points,
+                                model.TrimDac(56e-6, flat(dac_plus), flat(dac_minus)))
+    return chain
+
+
+def test_pad_path_known_answer():
+    # 0.3 pF on pad_in against 0.2 pF on pad_rep, 10 mV/V on the pads: -j w 100 fF 10 mV R_L A_d A_sf
+    chain = supply_chain(pad=0.01)
+    chain.input = model.InputStage(10e-3, 0.0, 0.0, 300e-15, 0.0, 200e-15)
+    nominal, _ = model.supply_paths(chain, model.TRIMMED)
+    k = int(np.argmin(abs(SUPPLY_GRID - 10e6)))
+    w = 2 * math.pi * SUPPLY_GRID[k]
+    expected = -1j * w * 100e-15 * 0.01 * 1000 * 3.2 / (1 + 1j * w * 200e-15 / 10e-3)
+    assert nominal["pad"][k] == pytest.approx(expected, rel=1e-3)
+    assert nominal["pad"][k].imag < 0
+    assert list(nominal) == ["pad"]
+
+
+def test_full_scale_paths():
+    # K at full scale times the outputs' imbalance, less the DAC's own ripple current through R_out A_sf
+    chain = supply_chain(plus=gain_ripple(-0.075, output_imbalance=0.1),
+                         minus=gain_ripple(0.075, output_imbalance=0.12), dac_plus=2e-6, dac_minus=-2e-6)
+    nominal, _ = model.supply_paths(chain, 15)
+    assert nominal["full scale"][0] == pytest.approx(-7.5e-3, rel=1e-6)
+    assert nominal["dac"][0] == pytest.approx(-1.92e-3, rel=1e-6)
+    assert model.supply_nominal(chain, 15) == pytest.approx(9.42e-3, rel=1e-6)
+    assert model.supply_nominal(chain, -15) == pytest.approx(10.92e-3, rel=1e-6)
+    assert model.supply_nominal(chain, model.TRIMMED) == 0
+
+
+def test_nominal_picks_the_worst_frequency():
+    peaked = flat(0.05)
+    peaked[20] = 0.2
+    chain = supply_chain(plus=gain_ripple(-0.075, output_imbalance=peaked))
+    assert model.supply_nominal(chain, 15) == pytest.approx(0.015, rel=1e-6)
+
+
+def mismatch_chain(**levels):
+    # T 0.5/V, K 0.1/V and A 4 at every point; one sigma of each term as given
+    point = dict(gain=4.0, input_imbalance=0.5, output_imbalance=0.1, **levels)
+    return supply_chain(zero=gain_ripple(0.0, **point), plus=gain_ripple(-0.075, **point),
+                        minus=gain_ripple(0.075, **point), load=-0.1, dac_plus=2e-6, dac_minus=-2e-6,
+                        pair_vth_sigma=1e-3, load_sigma=0.002, load_drop=0.6, sink_transconductance=1e-3,
+                        sink_vth_sigma=0.2e-3, sink_current=0.3e-3, degeneration=1000.0, degeneration_sigma=1e-3,
+                        drain_sigma=0.005, drain_resistance=1500.0, drain_drop=0.3, correction_vth_sigma=1e-3)
+
+
+def test_mismatch_terms_known_answer():
+    chain = mismatch_chain(drain=0.2, correction=0.5, correction_current=-2e-4, correction_slope=-4e-3)
+    _, terms = model.supply_paths(chain, 15)
+    root2 = math.sqrt(2)
+    # per volt of a - b: T + K A = 0.9
+    assert terms["pair"][0] == pytest.approx(root2 * 1e-3 * 0.9, rel=1e-4)
+    # R_L: its drop through T + K A, and its own ripple through A_d A_sf
+    assert terms["load"][0] == pytest.approx(root2 * 0.002 * (-0.6 * 0.9 - 0.1 * 3.2), rel=1e-4)
+    assert terms["sink"][0] == pytest.approx(root2 * 1e-3 * 1000 * math.hypot(0.2e-3, 0.3e-3) * 0.9, rel=1e-4)
+    assert terms["drain"][0] == pytest.approx(root2 * 0.005 / 1500 * (0.3 * 1200 * 0.1 + 0.2 * 960), rel=1e-4)
+    assert terms["correction"][0] == pytest.approx(root2 * 1e-3 * (-2e-4 * 1200 * 0.1 - 4e-3 * 0.5 * 960), rel=1e-4)
+    assert list(terms) == list(model.SUPPLY_TERMS)
+
+
+def test_trim_leaves_the_dac_ripple_for_the_imbalance():
+    # at the trimmed code K gives way to the DAC's own ripple per volt of its shift: 2 uA 960 Ohm/-75 mV
+    chain = mismatch_chain()
+    _, terms = model.supply_paths(chain, model.TRIMMED)
+    assert terms["pair"][0] == pytest.approx(math.sqrt(2) * 1e-3 * (0.5 - 0.0256 * 4), rel=1e-4)
+    assert model.supply_sigma(chain, model.TRIMMED)[0] < model.supply_sigma(chain, 15)[0]
+
+
+def expected_absolute_maximum(count):
+    # E[max of count |normals|] = integral of 1 - erf(x/sqrt 2)^count from 0
+    x = np.linspace(0, 12, 24001)
+    erf = np.array([math.erf(value / math.sqrt(2)) for value in x])
+    return float(np.trapezoid(1 - erf ** count, x))
+
+
+def test_worst_of_twenty_mismatch_alone():
+    chain = supply_chain(zero=gain_ripple(0.0, input_imbalance=0.5), plus=gain_ripple(-0.075, input_imbalance=0.5),
+                         minus=gain_ripple(0.075, input_imbalance=0.5), pair_vth_sigma=1e-3)
+    term = math.sqrt(2) * 1e-3 * 0.5
+    assert model.supply_worst(chain) == pytest.approx(term * expected_absolute_maximum(20), rel=0.02)
+    assert model.supply_draws(chain, count=20, sets=50).shape == (50, 20)
+
+
+@pytest.mark.parametrize("plus, minus", [(0.1, -0.2), (-0.2, 0.1)])
+def test_worst_of_twenty_takes_the_worse_end(plus, minus):
+    # 7.5 and 15 mV/V at the two ends: each draw's worst is 15 mV/V against the small term's draw
+    point = dict(input_imbalance=0.5)
+    chain = supply_chain(zero=gain_ripple(0.0, **point), plus=gain_ripple(-0.075, output_imbalance=plus, **point),
+                         minus=gain_ripple(0.075, output_imbalance=minus, **point), pair_vth_sigma=1e-4)
+    term = math.sqrt(2) * 1e-4 * 0.5
+    assert model.supply_worst(chain) == pytest.approx(0.015 + term * model.expected_maximum(20), rel=2e-3)
+    code, _, nominal, sigma = model.supply_breakdown(chain)
+    assert code == (15 if plus < 0 else -15)
+    assert nominal["full scale"] == pytest.approx(0.015, rel=1e-6)
+    assert sigma["pair"] == pytest.approx(term, rel=1e-6)
+
+
+@pytest.mark.parametrize("plus, minus", [((0.1, 0.5), (-0.2, 0.3)), ((-0.2, 0.3), (0.1, 0.5))])
+def test_supply_figures_take_the_worse_end(plus, minus):
+    # K and T at each end: 7.5 against 15 mV/V nominal, sigma from T 0.5 against 0.3
+    zero = gain_ripple(0.0, input_imbalance=0.4)
+    chain = supply_chain(pad=0.0, zero=zero, pair_vth_sigma=1e-3,
+                         plus=gain_ripple(-0.075, output_imbalance=plus[0], input_imbalance=plus[1]),
+                         minus=gain_ripple(0.075, output_imbalance=minus[0], input_imbalance=minus[1]))
+    figures = model.supply_figures(chain)
+    assert figures["systematic"] == 0
+    assert figures["full_scale"] == pytest.approx(0.015, rel=1e-6)
+    assert figures["sigma"] == pytest.approx(math.sqrt(2) * 1e-3 * 0.5, rel=1e-6)
+    assert figures["worst"] > figures["full_scale"]
+
+
+def test_supply_paths_need_supply_runs():
+    chain = hand_chain(1e9, 1e9)
+    with pytest.raises(ModelError, match="supply"):
+        model.supply_paths(chain, 15)
+    with pytest.raises(ModelError, match="code 7"):
+        model.supply_paths(supply_chain(), 7)
+
+
+# supply runs of a known core: outp - outn = 0.05 + K (gp - gn - its point's level) + T (a - b), per volt
+
+SUPPLY_K, SUPPLY_T, SUPPLY_A = 0.06, 0.9, 3.8
+
+
+def op_point(gp_gn, a_b, **more):
+    vectors = {"v(gp)": 1.4 + gp_gn / 2, "v(gn)": 1.4 - gp_gn / 2, "v(xcore.a)": 1.05 + a_b / 2,
+               "v(xcore.b)": 1.05 - a_b / 2, **more}
+    return {name: np.array([level]) for name, level in vectors.items()}
+
+
+def ac_run(output, **more):
+    return {"frequency": SUPPLY_GRID.astype(complex), "v(outp)": flat(output / 2), "v(outn)": flat(-output / 2),
+            **{name: flat(level) for name, level in more.items()}}
+
+
+def supply_block_runs():
+    probe = dict(probe_id=-6e-6, probe_gm=1e-4, probe_shifted_id=-5.9e-6, probe_shifted_gm=0.98e-4)
+    base = {"v(pad_in)": 0.005, "v(xcore.a)": 0.3, "v(xcore.vload)": 0.4, "v(gp)": 0.9, "v(gn)": 0.8,
+            "v(xcore.cmfb)": 1.3}
+    runs = {}
+    for name, level in (("zero", 0.0), ("plus", -0.075), ("minus", 0.075)):
+        output = 0.05 + SUPPLY_K * level
+        # 5 mV between the outputs, 2 mV between a and b with the outputs following
+        inputs = (SUPPLY_T + SUPPLY_K * SUPPLY_A) * 2e-3
+        runs[name] = {
+            "base": (op_point(level, 0.0, **probe), ac_run(output, **base)),
+            "output_plus": (op_point(level + 5e-3, 0.0), ac_run(output + SUPPLY_K * 5e-3)),
+            "output_minus": (op_point(level - 5e-3, 0.0), ac_run(output - SUPPLY_K * 5e-3)),
+            "input_plus": (op_point(level + SUPPLY_A * 2e-3, 2e-3), ac_run(output + inputs)),
+            "input_minus": (op_point(level - SUPPLY_A * 2e-3, -2e-3), ac_run(output - inputs)),
+        }
+    dac = {"plus": ({"i(vinjp)": np.array([-56e-6]), "i(vinjn)": np.array([0.0])},
+                    {"frequency": SUPPLY_GRID.astype(complex), "i(vinjp)": flat(-2e-6), "i(vinjn)": flat(0.0)}),
+           "minus": ({"i(vinjp)": np.array([0.0]), "i(vinjn)": np.array([-56e-6])},
+                     {"frequency": SUPPLY_GRID.astype(complex), "i(vinjp)": flat(0.0), "i(vinjn)": flat(-2.1e-6)})}
+    return runs, dac
+
+
+def test_supply_parameters_of_known_runs():
+    supply = model.supply_parameters(*supply_block_runs(), 1e-3, 2)
+    for code, level in ((0, 0.0), (15, -0.075), (-15, 0.075)):
+        point = supply.points[code]
+        assert point.imbalance == pytest.approx(level, abs=1e-12)
+        assert point.gain == pytest.approx(SUPPLY_A, rel=1e-9)
+        assert np.allclose(point.output_imbalance, SUPPLY_K, rtol=1e-9)
+        assert np.allclose(point.input_imbalance, SUPPLY_T, rtol=1e-9)
+        assert np.allclose(point.drain, 0.15) and np.allclose(point.correction, -0.3)
+        # two devices a side, 0.1 uA and 2 uS less for 1 mV more of gate
+        assert point.correction_current == pytest.approx(-2e-4, rel=1e-9)
+        assert point.correction_slope == pytest.approx(-4e-3, rel=1e-9)
+    assert np.allclose(supply.input.pad, 0.005) and np.allclose(supply.input.load, -0.1)
+    assert supply.dac.full_scale == pytest.approx(56e-6)
+    assert np.allclose(supply.dac.plus, 2e-6) and np.allclose(supply.dac.minus, -2.1e-6)
+    assert np.allclose(supply.frequency, SUPPLY_GRID)
+
+
+def exchange(vectors, one, other):
+    vectors[one], vectors[other] = vectors[other], vectors[one]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda runs, dac: exchange(runs["zero"], "output_plus", "output_minus"),
+    lambda runs, dac: exchange(runs["plus"], "input_plus", "input_minus"),
+    lambda runs, dac: exchange(runs["zero"]["input_plus"][0], "v(gp)", "v(gn)"),
+    lambda runs, dac: exchange(runs, "plus", "minus"),
+    lambda runs, dac: exchange(dac, "plus", "minus"),
+    lambda runs, dac: runs["minus"]["base"][0].update(probe_shifted_id=np.array([-6.1e-6])),
+], ids=["outputs", "inputs", "gain", "ends", "dac", "probe"])
+def test_garbled_supply_runs(garble):
+    runs, dac = supply_block_runs()
+    garble(runs, dac)
+    with pytest.raises(ModelError, match="garbled"):
+        model.supply_parameters(runs, dac, 1e-3, 2)
+
+
+@pytest.mark.parametrize("remove, message", [
+    (lambda runs, dac: runs["plus"].pop("input_minus"), "input_minus"),
+    (lambda runs, dac: runs.pop("minus"), "minus point"),
+    (lambda runs, dac: runs["zero"]["base"][1].pop("v(xcore.cmfb)"), "v\\(xcore.cmfb\\)"),
+    (lambda runs, dac: runs["zero"]["base"][0].pop("probe_gm"), "probe_gm"),
+    (lambda runs, dac: dac.pop("plus"), "DAC"),
+    (lambda runs, dac: dac["minus"][1].pop("i(vinjn)"), "i\\(vinjn\\)"),
+])
+def test_missing_supply_runs(remove, message):
+    runs, dac = supply_block_runs()
+    remove(runs, dac)
+    with pytest.raises(ModelError, match=message):
+        model.supply_parameters(runs, dac, 1e-3, 2)
+
+
+def test_supply_runs_on_different_grids():
+    runs, dac = supply_block_runs()
+    dac["plus"][1]["frequency"] = dac["plus"][1]["frequency"] * 1.01
+    with pytest.raises(ModelError, match="grid"):
+        model.supply_parameters(runs, dac, 1e-3, 2)

@@ -28,8 +28,8 @@ once the core conducts} 1600 -330 0 0 0.2 0.2 {}
 T {W 1u L 1u: start-up kick,
 vbp into vbn while x is high} 1600 -70 0 0 0.2 0.2 {}
 T {W 2.5u L 3u: vbsink reference,
-sinks W 150u nf 60 L 3u are 60x} 240 190 0 0 0.2 0.2 {}
-T {W 0.69u L 52.1u: 25k, 60x the sink
+sinks W 75u nf 30 L 3u are 30x} 240 190 0 0 0.2 0.2 {}
+T {W 0.69u L 52.1u: 25k, 30x the sink
 degeneration, so the ratio holds} 240 970 0 0 0.2 0.2 {}
 T {W 0.69u L 50u: 24k into about 8 pF
 of sink gates, pole near 1 MHz} 240 450 0 0 0.2 0.2 {}
@@ -46,12 +46,14 @@ T {W 0.69u L 41.4u: 20k, 0.2 V
 of cascode bias below np} 1940 710 0 0 0.2 0.2 {}
 T {two copies of MPD,
 20 uA into the replica} 1260 190 0 0 0.2 0.2 {}
-T {lvt W 1.6u L 0.25u: replica, 1/30 of the
+T {lvt W 3.2u L 0.25u: replica, 1/15 of the
 common-gate device at 20 uA} 1260 450 0 0 0.2 0.2 {}
-T {W 0.69u L 62u: about 32k,
-sets the pad level near 0.65 V} 1260 710 0 0 0.2 0.2 {}
+T {W 0.69u L 42u: about 20k with the replica's 20 uA and tk's 8 uA,
+sets the pad level near 0.67 V} 1260 710 0 0 0.2 0.2 {}
 T {MIM 30u x 30u, about 1.8 pF:
-AC ground for the common-gate gates} 1600 450 0 0 0.2 0.2 {}
+AC ground for the common-gate gates}
+T {W 0.35u L 99.5u: 100k into CCG, pole near 0.9 MHz; the supply reaches vbcgi through
+the MPG drain junctions, and the pads follow vbcg on unequal capacitances} 1600 820 0 0 0.2 0.2 {} 1600 450 0 0 0.2 0.2 {}
 T {wire load estimate} 1600 710 0 0 0.2 0.2 {}
 T {W 4u L 1u: copy of MN5, I_b} 1940 -590 0 0 0.2 0.2 {}
 T {RC0 to RC12: 13 units of R_D (W 2.85u L 11u, within 0.3% of its two L 4.87u pieces), so vcmref sits
@@ -409,11 +411,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1340 110 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1340 170 0 1 {name=l97 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 1340 170 0 1 {name=l97 sig_type=std_logic lab=vbcgi}
 C {devices/lab_pin.sym} 1300 140 0 0 {name=l98 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 1340 140 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 400 0 0 {name=MCG
-W=1.6
+W=3.2
 L=0.25
 nf=1
 mult=1
@@ -426,13 +428,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 370 0 1 {name=l100 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 1340 370 0 1 {name=l100 sig_type=std_logic lab=vbcgi}
 C {devices/lab_pin.sym} 1340 430 0 1 {name=l101 sig_type=std_logic lab=ncg}
-C {devices/lab_pin.sym} 1300 400 0 0 {name=l102 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 1300 400 0 0 {name=l102 sig_type=std_logic lab=vbcgi}
 C {devices/lab_pin.sym} 1340 400 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1320 660 0 0 {name=RCG
 W=0.69
-L=62
+L=42
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -599,3 +601,77 @@ C {devices/opin.sym} 40 -580 0 0 {name=p5 lab=vbsink}
 C {devices/opin.sym} 40 -550 0 0 {name=p6 lab=vbtail}
 C {devices/opin.sym} 40 -520 0 0 {name=p7 lab=vbsf}
 C {devices/opin.sym} 40 -490 0 0 {name=p8 lab=vcmref}
+C {sky130_fd_pr/res_high_po.sym} 1660 900 0 0 {name=RBG
+W=0.35
+L=99.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1660 870 0 1 {name=l156 sig_type=std_logic lab=vbcg}
+C {devices/lab_pin.sym} 1660 930 0 1 {name=l157 sig_type=std_logic lab=vbcgi}
+C {devices/lab_pin.sym} 1640 900 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 140 0 0 {name=MPK
+W=40
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {copy of MPD, 10 uA through RK into ncg} 2760 130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2720 110 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2720 170 0 1 {name=l160 sig_type=std_logic lab=tk}
+C {devices/lab_pin.sym} 2680 140 0 0 {name=l161 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 2720 140 0 1 {name=l162 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 2700 660 0 0 {name=RK
+W=0.69
+L=24.8
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {W 0.69u L 24.8u: about 12k, so tk sits near 0.12 V above ncg,
+the replica's pad level, at every corner} 2760 650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2700 630 0 1 {name=l163 sig_type=std_logic lab=tk}
+C {devices/lab_pin.sym} 2700 690 0 1 {name=l164 sig_type=std_logic lab=ncg}
+C {devices/lab_pin.sym} 2680 660 0 0 {name=l165 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 400 0 0 {name=MKR
+W=20
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {W 20u L 0.15u: replica of the pad clamps (W 80u),
+diode from tk at about 3 uA, so vclamp sits one clamp threshold below tk} 3160 390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3120 370 0 1 {name=l166 sig_type=std_logic lab=tk}
+C {devices/lab_pin.sym} 3120 430 0 1 {name=l167 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 3080 400 0 0 {name=l168 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 3120 400 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 3100 660 0 0 {name=RDL
+W=0.35
+L=99.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+T {100k: the replica's current} 3160 650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3100 630 0 1 {name=l170 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 3100 690 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3080 660 0 0 {name=l172 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 400 0 0 {name=CCL model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {MIM 20u x 20u, about 0.8 pF: holds vclamp while the clamps conduct} 3560 390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3500 370 0 1 {name=l173 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 3500 430 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {devices/opin.sym} 40 -460 0 0 {name=p9 lab=vclamp}

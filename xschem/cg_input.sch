@@ -6,20 +6,20 @@ S {}
 E {}
 C {sky130_fd_pr/res_high_po.sym} 400 -720 0 0 {name=RL1
 W=5.73
-L=7.56
+L=14.6
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
 }
-T {R_L 1.0k: W 5.73u and 94 um2 hold its match to 0.2%, since I_sink dR_L leads the offset} 430 -730 0 0 0.2 0.2 {}
+T {R_L 1.8k from the filtered load rail: W 5.73u and 167 um2 hold its match, since I_sink dR_L leads the offset} 430 -730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -620 0 0 {name=RL2
 W=5.73
-L=7.56
+L=14.6
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
 }
-T {two series halves for the cross-coupled quad; 7.56u a half, not 8.2u, for the second pair of end contacts; 1.0k in all} 430 -630 0 0 0.2 0.2 {}
+T {two series halves of 0.90k for the cross-coupled quad} 430 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -480 0 0 {name=MCG
 W=48
 L=0.25
@@ -34,12 +34,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {common gate, 0.6 mA at gm/Id near 12: 1/(gm+gmb) near 125 Ohm; lvt keeps vbcg below vdd - 0.3 V at ss.
-L 0.25u: the pad follows a by 1/(gm ro), and that ripple on unequal pad capacitances sets the supply rejection at 300 MHz} 440 -490 0 0 0.2 0.2 {}
+T {common gate, 0.3 mA at the density of the W 3.2u vbcg replica: 1/(gm+gmb) near 210 Ohm; W 48u for the pad's
+settling after an overload, which the input pole sets; lvt keeps vbcg below vdd - 0.3 V at ss} 440 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 -300 0 0 {name=MSINK1
-W=75
+W=37.5
 L=3
-nf=30
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,9 +51,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 520 -300 0 0 {name=MSINK2
-W=75
+W=37.5
 L=3
-nf=30
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -64,20 +64,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {sink 60x the vbsink reference in 2.5u fingers, 450 um2: L 3u and area hold flicker and dVth down} 580 -320 0 0 0.2 0.2 {}
-T {two halves of 30 fingers for the cross-coupled quad} 580 -295 0 0 0.2 0.2 {}
+T {sink 30x the vbsink reference in 2.5u fingers, 225 um2: L 3u holds flicker down; a smaller gate bypasses R_S less above 100 MHz} 580 -320 0 0 0.2 0.2 {}
+T {two halves of 15 fingers for the cross-coupled quad} 580 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -180 0 0 {name=RS1
 W=5.73
-L=13.5
+L=28.24
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
 }
-T {two 836 Ohm in parallel, 418 Ohm and 0.25 V of degeneration: sink noise near 4kT/R_S; 155 um2 for match} 580 -190 0 0 0.2 0.2 {}
+T {two 1.67k in parallel, 836 Ohm and 0.25 V of degeneration: sink noise near 4kT/R_S; 324 um2 for match} 580 -190 0 0 0.2 0.2 {}
 T {res_high_po_5p73 here and in R_L: the name the 5.73u layout extracts to, with the same model} 580 -165 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 -180 0 0 {name=RS2
 W=5.73
-L=13.5
+L=28.24
 model=res_high_po_5p73
 spiceprefix=X
 mult=1
@@ -104,13 +104,31 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {ESD to vdd: gate-tied pfet, its drain junction is the up diode; the kit's pd2nw diode model drifts in transient} 1160 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -120 0 0 {name=MCL
+W=80
+L=0.15
+nf=16
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {overload clamp, 4x its vclamp replica: off at the pad level, it conducts from about 0.2 V above it,
+so an overloaded pad returns well inside a bit} 1160 -130 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -280 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -240 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 40 -200 0 0 {name=p3 lab=pad}
 C {devices/opin.sym} 40 -160 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} 40 -120 0 0 {name=p5 lab=vbcg}
 C {devices/ipin.sym} 40 -80 0 0 {name=p6 lab=vbsink}
-C {devices/lab_pin.sym} 400 -750 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/iopin.sym} 40 -40 0 0 {name=p7 lab=vload}
+C {devices/ipin.sym} 40 0 0 0 {name=p8 lab=vclamp}
+C {devices/lab_pin.sym} 400 -750 0 1 {name=l1 sig_type=std_logic lab=vload}
 C {devices/lab_pin.sym} 400 -690 0 1 {name=l24 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 380 -720 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 -650 0 1 {name=l26 sig_type=std_logic lab=mid}
@@ -140,3 +158,7 @@ C {devices/lab_pin.sym} 540 -330 0 1 {name=l27 sig_type=std_logic lab=pad}
 C {devices/lab_pin.sym} 500 -300 0 0 {name=l28 sig_type=std_logic lab=vbsink}
 C {devices/lab_pin.sym} 540 -270 0 1 {name=l29 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -150 0 1 {name=l31 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 1080 -120 0 0 {name=l32 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 1120 -90 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -120 0 1 {name=l34 sig_type=std_logic lab=vdd}

@@ -37,9 +37,9 @@ mult=1
 T {R_D 1.4k} 630 -870 0 0 0.2 0.2 {}
 T {fixed-width model, the one the drawn piece extracts to} 630 -770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -560 0 0 {name=M1A
-W=24
+W=12
 L=0.35
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,9 +51,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 -460 0 0 {name=M1B
-W=24
+W=12
 L=0.35
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -64,12 +64,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {pair, 0.3 mA near weak inversion: gm R_D about 5; W 48u L 0.35u since node a's capacitance sets the bandwidth, 16.8 um2 in all for matching; lvt leaves the tail headroom at ss} 440 -570 0 0 0.2 0.2 {}
+T {pair, 0.3 mA near weak inversion: gm R_D about 4.3; W 24u L 0.35u since node a's capacitance against R_L 1.8k sets the bandwidth; lvt leaves the tail headroom at ss} 440 -570 0 0 0.2 0.2 {}
 T {halves of a cross-coupled quad} 440 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -560 0 0 {name=M2A
-W=24
+W=12
 L=0.35
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -81,9 +81,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 -460 0 0 {name=M2B
-W=24
+W=12
 L=0.35
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -93,6 +93,7 @@ class Mismatch:
     sink_current: float
     sink_transconductance: float     # dI/dVth of the degenerated sink
     degeneration: float              # R_S
+    load_drop: float                 # across R_L
     load_sigma: float
     degeneration_sigma: float
     sink_vth_sigma: float
@@ -108,6 +109,41 @@ class Mismatch:
 
 
 @dataclass
+class InputRipple:
+    # per volt of supply at code 0, on the supply grid
+    pad: np.ndarray                  # pad_in, the photodiode on it
+    load: np.ndarray                 # across R_L: node a less its rail
+
+
+@dataclass
+class GainRipple:
+    # gain stage and followers at one operating point of the outputs; ac per volt of supply
+    imbalance: float                 # dc gp - gn
+    gain: float                      # dc gp - gn over a - b
+    output_imbalance: np.ndarray     # outp - outn per volt of dc gp - gn
+    input_imbalance: np.ndarray      # the same per volt of dc a - b, gp - gn held
+    drain: np.ndarray                # across R_D: supply less the outputs' common mode
+    correction: np.ndarray           # source to gate of the correction devices
+    correction_current: float        # into one output, per volt of its devices' Vth
+    correction_slope: float          # their gm per volt of Vth
+
+
+@dataclass
+class TrimDac:
+    full_scale: float                # dc current at code 15 or -15
+    plus: np.ndarray                 # gp less gn current into the DAC per volt of supply at 15
+    minus: np.ndarray                # at -15
+
+
+@dataclass
+class Supply:
+    frequency: np.ndarray
+    input: InputRipple
+    points: dict                     # GainRipple at codes 0, 15 and -15
+    dac: TrimDac
+
+
+@dataclass
 class Model:
     input: InputStage
     node: LoadNode
@@ -116,6 +152,7 @@ class Model:
     noise: NoiseSources
     mismatch: Mismatch
     fixture: Fixture
+    supply: Supply = None
 
 
 def thermal(temperature):
@@ -241,7 +278,7 @@ def offset_terms(model):
     a_sf, g_sf = model.follower.gain, model.follower.output_conductance
     root2 = math.sqrt(2)
     return {
-        "load": root2 * m.sink_current * r_l * m.load_sigma * to_output,
+        "load": root2 * m.load_drop * m.load_sigma * to_output,
         # dI = G_sink (dVth + I dR_S)
         "sink": root2 * m.sink_transconductance * r_l * to_output * math.hypot(
             m.sink_vth_sigma, m.sink_current * m.degeneration * m.degeneration_sigma),
@@ -257,15 +294,132 @@ def offset_sigma(model):
     return math.sqrt(sum(term ** 2 for term in offset_terms(model).values()))
 
 
-def supply_gain(model, frequency):
-    """|outp - outn|/|vdd| for one sigma of R_L mismatch between the halves.
+# the psrr bench's codes: the sample's trimmed code and both ends of the range
+TRIMMED = "trimmed"
+SUPPLY_CODES = (TRIMMED, 15, -15)
+SUPPLY_TERMS = ("load", "sink", "pair", "drain", "correction")
 
-    A relative change d of one R_L moves its node by vdd d (Z_a/R_L)(1 - Z_a/R_L), Z_a the impedance
-    at the node. Left out: R_D and the CMFB, the DAC, and the different pad networks."""
-    c = chain(model, frequency)
-    share = (c["pad"] + model.input.transconductance) / c["det"] / model.node.resistance
-    return (math.sqrt(2) * model.mismatch.load_sigma * np.abs(share * (1 - share))
-            * np.abs(c["a_d"] * c["a_sf"]))
+
+def output_impedance(model, s):
+    # gp - gn for a current into one output
+    gain = model.gain
+    return gain.output_resistance / (1 + s * gain.output_resistance * gain.output_capacitance)
+
+
+def supply_paths(model, code):
+    """outp - outn per volt of supply at the trimmed code, 15 or -15, on the supply grid: the nominal paths,
+    and each mismatch term at one sigma of the difference between the halves.
+
+    T and K are the ripple at the outputs per volt of dc imbalance between a and b (gp - gn held) and
+    between gp and gn, at an operating point of the outputs.
+
+    Nominal: the pads ripple alike but carry unequal admittances, the photodiode against the replica, so
+    the input stages take different currents. At full scale the DAC takes its current from one output: the
+    outputs move apart by about I_fs R_out, the CMFB raises the correction devices by half of it a side, and
+    the imbalance converts at K of that point; the DAC's own current ripple adds to it.
+
+    Mismatch: each term moves a and b or gp and gn apart, which converts at T and K; R_L, R_D and the
+    correction devices also pass different shares of their own ripple current. The trim brings gp - gn back
+    to zero through the DAC, so at the trimmed code the DAC's own ripple for that shift stands in for K.
+
+    Left out: the common-gate devices, clamps and followers, the CMFB sense and amplifier, the DAC's units,
+    and the drift of the trimmed offset to the corner's supply and temperature."""
+    supply = model.supply
+    if supply is None:
+        raise ModelError("the model has no supply runs")
+    if code not in SUPPLY_CODES:
+        raise ModelError(f"no supply path at code {code}")
+    c = chain(model, supply.frequency)
+    g = model.input.transconductance
+    to_output = c["a_d"] * c["a_sf"]
+    to_difference = output_impedance(model, c["s"]) * c["a_sf"]
+
+    # Y v_pad more drawn from pad_in than from pad_rep, through the replica side's G/det to a
+    nominal = {"pad": -(c["pad"] - c["replica"]) * supply.input.pad * g / c["det_replica"] * to_output}
+    if code == TRIMMED:
+        point = supply.points[0]
+        # the DAC moves gp - gn by -V, and its ripple current with it
+        output_conversion = supply.dac.plus * to_difference / supply.points[15].imbalance
+    else:
+        point = supply.points[code]
+        nominal["full scale"] = point.output_imbalance * point.imbalance
+        nominal["dac"] = -(supply.dac.plus if code > 0 else supply.dac.minus) * to_difference
+        output_conversion = point.output_imbalance
+    # per volt of a - b, gp - gn following
+    input_conversion = point.input_imbalance + output_conversion * point.gain
+
+    m = model.mismatch
+    root2 = math.sqrt(2)
+    share = (c["pad"] + g) / c["det"] / model.node.resistance
+    r_out = model.gain.output_resistance
+    mismatch = {
+        # R_L high by d: a falls by d times its drop, and its ripple current by d
+        "load": root2 * m.load_sigma * (-m.load_drop * input_conversion + supply.input.load * share * to_output),
+        "sink": root2 * m.sink_transconductance * model.node.resistance * math.hypot(
+            m.sink_vth_sigma, m.sink_current * m.degeneration * m.degeneration_sigma) * input_conversion,
+        "pair": root2 * m.pair_vth_sigma * input_conversion,
+        # R_D high by d: the same at an output
+        "drain": root2 * m.drain_sigma / m.drain_resistance * (m.drain_drop * r_out * output_conversion
+                                                               + point.drain * to_difference),
+        # dI and dgm of one side's correction devices
+        "correction": root2 * m.correction_vth_sigma * (
+            point.correction_current * r_out * output_conversion
+            + point.correction_slope * point.correction * to_difference),
+    }
+    return nominal, mismatch
+
+
+def supply_nominal(model, code):
+    nominal, _ = supply_paths(model, code)
+    return float(np.max(np.abs(sum(nominal.values()))))
+
+
+def supply_sigma(model, code):
+    _, mismatch = supply_paths(model, code)
+    return np.sqrt(sum(np.abs(term) ** 2 for term in mismatch.values()))
+
+
+def supply_draws(model, count=20, sets=1000, seed=1):
+    """Supply gains of sets of count mismatch samples, each worst over the grid and the bench's codes.
+
+    A sample is one standard normal a mismatch term, the same at every code."""
+    paths = {code: supply_paths(model, code) for code in SUPPLY_CODES}
+    draws = np.random.default_rng(seed).standard_normal((sets * count, len(SUPPLY_TERMS)))
+    worst = np.zeros(sets * count)
+    for nominal, mismatch in paths.values():
+        terms = np.array([mismatch[name] for name in SUPPLY_TERMS])
+        worst = np.maximum(worst, np.abs(sum(nominal.values()) + draws @ terms).max(axis=1))
+    return worst.reshape(sets, count)
+
+
+def supply_worst(model, count=20, sets=1000, seed=1):
+    """Expected largest supply gain of count samples."""
+    return float(supply_draws(model, count, sets, seed).max(axis=1).mean())
+
+
+def supply_figures(model, count=20):
+    """Nominal gain at the trimmed code and at the worse end of the range, the mismatch sigma at the worse
+    end, and the expected worst of count samples."""
+    ends = (15, -15)
+    return {"systematic": supply_nominal(model, TRIMMED),
+            "full_scale": max(supply_nominal(model, code) for code in ends),
+            "sigma": max(float(np.max(supply_sigma(model, code))) for code in ends),
+            "worst": supply_worst(model, count)}
+
+
+def supply_breakdown(model):
+    """Code, frequency, nominal paths and mismatch sigmas where the nominal gain and one sigma together are
+    largest."""
+    best = None
+    for code in SUPPLY_CODES:
+        nominal, mismatch = supply_paths(model, code)
+        level = np.abs(sum(nominal.values())) + supply_sigma(model, code)
+        k = int(np.argmax(level))
+        if best is None or level[k] > best[0]:
+            best = (level[k], code, k, nominal, mismatch)
+    _, code, k, nominal, mismatch = best
+    return (code, float(model.supply.frequency[k]), {name: float(abs(path[k])) for name, path in nominal.items()},
+            {name: float(abs(term[k])) for name, term in mismatch.items()})
 
 
 def response(model, current, step):
@@ -557,6 +711,104 @@ def follower_parameters(gain_run, output_run, low_frequency, mid_frequency):
     result = Follower(abs(gain_run["v(out)"][low]), y_out[low].real, y_out[mid].imag / omega)
     checked("sf_buffer", asdict(result))
     return result
+
+
+SUPPLY_POINTS = {0: "zero", 15: "plus", -15: "minus"}
+# each run's op and ac vectors beyond the common ones
+SUPPLY_RUNS = {"base": (["probe_id", "probe_gm", "probe_shifted_id", "probe_shifted_gm"],
+                        ["v(pad_in)", "v(xcore.a)", "v(xcore.vload)", "v(gp)", "v(gn)", "v(xcore.cmfb)"]),
+               "output_plus": ([], []), "output_minus": ([], []), "input_plus": ([], []), "input_minus": ([], [])}
+SUPPLY_OP = ["v(gp)", "v(gn)", "v(xcore.a)", "v(xcore.b)"]
+SUPPLY_AC = ["frequency", "v(outp)", "v(outn)"]
+DAC_RUNS = {15: "plus", -15: "minus"}
+
+
+def present(vectors, names, what):
+    for name in names:
+        if name not in vectors:
+            raise ModelError(f"{what} has no {name}")
+
+
+def supply_parameters(runs, dac, shift, count):
+    """Supply ripple, its conversions and the DAC's, from runs with 1 V ac on the supply.
+
+    runs[point][run] is an (op, ac) pair for each operating point (zero, plus, minus: the DAC at code 0, 15
+    and -15) and run: base; output_plus and output_minus, a floating dc current from gn to gp; input_plus and
+    input_minus, a dc current into a. The base op holds a copy of one correction device at its levels, and one
+    with its gate moved up by shift. dac[name] is the (op, ac) pair of the DAC alone at 15 (plus) or -15
+    (minus), its outputs held; count is the correction devices a side."""
+    for name in SUPPLY_POINTS.values():
+        for run, (op_names, ac_names) in SUPPLY_RUNS.items():
+            if run not in runs.get(name, {}):
+                raise ModelError(f"no {run} supply run at the {name} point among the block results")
+            op, ac = runs[name][run]
+            present(op, SUPPLY_OP + op_names, f"{run} supply run at the {name} point")
+            present(ac, SUPPLY_AC + ac_names, f"{run} supply run at the {name} point")
+    for name in DAC_RUNS.values():
+        if name not in dac:
+            raise ModelError(f"no DAC supply run at {name} full scale among the block results")
+        op, ac = dac[name]
+        present(op, ["i(vinjp)", "i(vinjn)"], f"DAC supply run at {name} full scale")
+        present(ac, ["frequency", "i(vinjp)", "i(vinjn)"], f"DAC supply run at {name} full scale")
+    frequency = np.real(runs["zero"]["base"][1]["frequency"])
+    grids = [ac["frequency"] for point in runs.values() for _, ac in point.values()]
+    grids += [ac["frequency"] for _, ac in dac.values()]
+    if any(grid.shape != frequency.shape or not np.allclose(grid, frequency) for grid in grids):
+        raise ModelError("supply runs are not on one frequency grid")
+    if frequency.size < 2 or frequency[0] <= 0 or (np.diff(frequency) <= 0).any():
+        raise ModelError("supply frequencies are not positive and rising")
+
+    def garbled(what, number):
+        return ModelError(f"supply runs: {what} comes out as {number:.4g}, so a block result is garbled")
+
+    def apart(op, plus, minus):
+        return value(op, plus) - value(op, minus)
+
+    def change(point, run, plus, minus):
+        # dc change of plus - minus from the run's minus offset to its plus offset, and of outp - outn
+        (high, high_ac), (low, low_ac) = point[f"{run}_plus"], point[f"{run}_minus"]
+        return (apart(high, plus, minus) - apart(low, plus, minus),
+                (high_ac["v(outp)"] - high_ac["v(outn)"]) - (low_ac["v(outp)"] - low_ac["v(outn)"]))
+
+    points = {}
+    for code, name in SUPPLY_POINTS.items():
+        point = runs[name]
+        op, base = point["base"]
+        outputs, output_ripple = change(point, "output", "v(gp)", "v(gn)")
+        if not outputs > 0:
+            raise garbled(f"gp - gn moved by the floating current at the {name} point", outputs)
+        inputs, input_ripple = change(point, "input", "v(xcore.a)", "v(xcore.b)")
+        followed, _ = change(point, "input", "v(gp)", "v(gn)")
+        if not inputs > 0:
+            raise garbled(f"a - b moved by the current into a at the {name} point", inputs)
+        if not followed > 0:
+            raise garbled(f"gp - gn moved by the current into a at the {name} point", followed)
+        output_imbalance = output_ripple / outputs
+        # the device turns down as its gate rises; ngspice's sign of a pfet's id is left aside
+        current = (abs(value(op, "probe_shifted_id")) - abs(value(op, "probe_id"))) / shift * count
+        if not (value(op, "probe_gm") > 0 and current < 0):
+            raise garbled(f"correction current per volt of Vth at the {name} point", current)
+        points[code] = GainRipple(
+            imbalance=apart(op, "v(gp)", "v(gn)"),
+            gain=followed / inputs,
+            output_imbalance=output_imbalance,
+            input_imbalance=(input_ripple - output_imbalance * followed) / inputs,
+            drain=1 - (base["v(gp)"] + base["v(gn)"]) / 2,
+            correction=1 - base["v(xcore.cmfb)"],
+            correction_current=current,
+            correction_slope=(value(op, "probe_shifted_gm") - value(op, "probe_gm")) / shift * count)
+    if not points[15].imbalance < 0 < points[-15].imbalance:
+        raise garbled("gp - gn at code 15", points[15].imbalance)
+
+    # gp less gn current into the DAC: its full scale from injp at 15, from injn at -15
+    taken = {code: apart(dac[name][0], "i(vinjn)", "i(vinjp)") for code, name in DAC_RUNS.items()}
+    if not (taken[15] > 0 > taken[-15] and abs(taken[15] + taken[-15]) < 0.1 * taken[15]):
+        raise garbled("DAC current at 15 against -15", taken[15])
+    ripple = {code: dac[name][1]["i(vinjn)"] - dac[name][1]["i(vinjp)"] for code, name in DAC_RUNS.items()}
+
+    zero = runs["zero"]["base"][1]
+    return Supply(frequency, InputRipple(zero["v(pad_in)"], zero["v(xcore.a)"] - zero["v(xcore.vload)"]), points,
+                  TrimDac((taken[15] - taken[-15]) / 2, ripple[15], ripple[-15]))
 
 
 def checked(block, values, signed=()):
