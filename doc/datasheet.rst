@@ -552,6 +552,12 @@ trim reference's phase margin is 75.6 to 79.3 deg. The step window of 4.0 to 4.4
 crossings`` ends with that row marked missed. The step is at most 5 mV there, as the
 trim_step_max row requires.
 
+The eye, link, trim and power benches, which ``make crossings`` leaves out, were run once at the
+seven crossings (``signoff sim signoff/crossings/dilvex_crossings.toml eye link trim power`` with
+the crossings as corners). The eye opens at least 99.2% (ss_hot), the link reads no bit wrong, the
+offset after trim is at most 3.32 mV over 20 samples a crossing (ff_rhigh) and the power at most
+5.22 mW (ff_hot_low).
+
 Trim
 ----
 
