@@ -377,11 +377,7 @@ def mismatch(core_op, cells_op, core, kit):
 
 def correction_device(netlist):
     """One correction device's model and parameters, as the gain stage's netlist gives them."""
-    text = re.sub(r"\n\+", " ", netlist)
-    inside = re.search(r"^\.subckt\s+gain_stage\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not inside:
-        raise BenchError("netlist has no subcircuit gain_stage")
-    for line in inside[1].splitlines():
+    for line in model.cell_lines(netlist, "gain_stage"):
         fields = line.split()
         if fields and fields[0].lower() == CORRECTION_DEVICES[0]:
             if fields[5].lower() != "sky130_fd_pr__pfet_01v8_lvt":

@@ -65,6 +65,17 @@ proc in_cross {x1 y1 y x2 y2} {
     in_stack $x2 $y 2 3
 }
 
+# via1 strips on count source and drain fingers about u, pitch apart: odd ones from y_odd, even
+# ones from y_even, each h long, on side s
+proc in_fingers {s u pitch count y_odd y_even h} {
+    for {set j 0} {$j < $count} {incr j} {
+        set x [expr {$u + ($j - ($count - 1) / 2.0) * $pitch}]
+        set y1 [expr {$j % 2 ? $y_odd : $y_even}]
+        in_mrect $s metal1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y1 + $h + 0.06}]
+        in_mrect $s via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + $h}]
+    }
+}
+
 proc in_pin {name layer x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer
@@ -138,12 +149,7 @@ proc draw_input_stages {} {
         foreach y [list $yt $yb] ud {1.3 2.3} us {3.3 4.3} {
             in_mrect $s metal2 $ud [expr {$y + 0.2}] 55.625 [expr {$y + 1.05}]
             in_mrect $s metal2 $us [expr {$y - 1.05}] 52.335 [expr {$y - 0.2}]
-            for {set j 0} {$j <= 15} {incr j} {
-                set u [expr {30.82 + ($j - 7.5) * 3.29}]
-                set y1 [expr {$j % 2 ? $y + 0.25 : $y - 1.0}]
-                in_mrect $s metal1 [expr {$u - 0.13}] [expr {$y1 - 0.06}] [expr {$u + 0.13}] [expr {$y1 + 0.81}]
-                in_mrect $s via1 [expr {$u - 0.13}] $y1 [expr {$u + 0.13}] [expr {$y1 + 0.75}]
-            }
+            in_fingers $s 30.82 3.29 16 [expr {$y + 0.25}] [expr {$y - 1.0}] 0.75
             # dummies tied to vss and the ring
             in_mrect $s metal1 56.035 [expr {$y + 1.19}] 69.1 [expr {$y + 1.64}]
             in_mrect $s metal1 56.035 [expr {$y - 1.64}] 69.1 [expr {$y - 1.19}]
@@ -175,12 +181,7 @@ proc draw_input_stages {} {
         in_mrect $s metal2 3.78 [expr {$ycg + 0.3}] 6.22 [expr {$ycg + 3.5}]
         in_mrect $s metal2 3.25 [expr {$ycg - 3.5}] 6.75 [expr {$ycg - 0.3}]
         in_mrect $s metal2 3.25 [expr {$ycg - 2.3}] [expr {$xpad + 0.5}] [expr {$ycg - 0.3}]
-        for {set j 0} {$j <= 6} {incr j} {
-            set u [expr {5.0 + ($j - 3) * 0.54}]
-            set y1 [expr {$j % 2 ? $ycg + 0.5 : $ycg - 3.3}]
-            in_mrect $s metal1 [expr {$u - 0.13}] [expr {$y1 - 0.06}] [expr {$u + 0.13}] [expr {$y1 + 2.86}]
-            in_mrect $s via1 [expr {$u - 0.13}] $y1 [expr {$u + 0.13}] [expr {$y1 + 2.8}]
-        }
+        in_fingers $s 5.0 0.54 7 [expr {$ycg + 0.5}] [expr {$ycg - 3.3}] 2.8
         foreach d {4.16 -4.39} {
             in_mrect $s metal1 1.8 [expr {$ycg + $d}] 6.5 [expr {$ycg + $d + 0.23}]
         }
@@ -201,12 +202,7 @@ proc draw_input_stages {} {
         in_mrect $s via1 32.9 12.2 37.1 15.2
         in_mrect $s metal2 40.1 6.9 44.8 11.1
         in_mrect $s metal2 44.0 1.5 44.8 11.1
-        for {set j 0} {$j <= 4} {incr j} {
-            set u [expr {42.0 + ($j - 2) * 0.79}]
-            set y1 [expr {$j % 2 ? 12.2 : 7.2}]
-            in_mrect $s metal1 [expr {$u - 0.13}] [expr {$y1 - 0.06}] [expr {$u + 0.13}] [expr {$y1 + 3.66}]
-            in_mrect $s via1 [expr {$u - 0.13}] $y1 [expr {$u + 0.13}] [expr {$y1 + 3.6}]
-        }
+        in_fingers $s 42.0 0.79 5 12.2 7.2 3.6
         in_mrect $s metal1 39.765 5.555 44.8 6.295
         in_mrect $s mcon 40.5 5.585 43.5 5.755
         in_mrect $s via1 44.1 5.6 44.7 6.25
@@ -217,12 +213,7 @@ proc draw_input_stages {} {
         in_mrect $s metal2 32.6 9.1 34.0 12.0
         in_mrect $s metal2 22.03 11.7 29.97 13.9
         in_mrect $s metal2 25.0 13.7 27.0 20.75
-        for {set k 0} {$k <= 16} {incr k} {
-            set u [expr {26.0 + ($k - 8) * 0.48}]
-            set y1 [expr {$k % 2 ? 9.2 : 11.8}]
-            in_mrect $s metal1 [expr {$u - 0.13}] [expr {$y1 - 0.06}] [expr {$u + 0.13}] [expr {$y1 + 2.06}]
-            in_mrect $s via1 [expr {$u - 0.13}] $y1 [expr {$u + 0.13}] [expr {$y1 + 2.0}]
-        }
+        in_fingers $s 26.0 0.48 17 9.2 11.8 2.0
         in_mrect $s metal1 21.55 14.205 29.3 14.435
         in_mrect $s metal1 21.55 8.565 29.78 8.795
         in_mrect $s metal1 21.55 8.565 21.85 14.435

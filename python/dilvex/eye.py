@@ -144,22 +144,30 @@ def read_wrdata(path, column=2):
     return table[:, 0], table[:, column - 1]
 
 
-def add_arguments(parser):
+def add_waveform_arguments(parser, start="approximate start of the first bit at the output, in s"):
     parser.add_argument("file", help="ngspice wrdata output, time in the first column")
     parser.add_argument("--column", type=int, default=2, help="column of the differential output, counted from 1 (default 2)")
     parser.add_argument("--period", type=float, default=2.5e-9, help="bit period in s (default 2.5e-9)")
-    parser.add_argument("--start", type=float, required=True, help="approximate start of the first bit at the output, in s")
-    parser.add_argument("--bits", type=int, default=127, help="number of bits (default 127)")
-    parser.add_argument("--seed", type=lambda text: int(text, 0), default=0x7F, help="PRBS7 seed (default 0x7f)")
+    parser.add_argument("--start", type=float, required=True, help=start)
     parser.add_argument("--search", type=float, help="latency search either side of mid-bit, in s (default one bit period)")
     parser.add_argument("--invert", action="store_true", help="negate the waveform")
 
 
-def load(args):
+def add_arguments(parser):
+    add_waveform_arguments(parser)
+    parser.add_argument("--bits", type=int, default=127, help="number of bits (default 127)")
+    parser.add_argument("--seed", type=lambda text: int(text, 0), default=0x7F, help="PRBS7 seed (default 0x7f)")
+
+
+def load_waveform(args):
     time, voltage = read_wrdata(args.file, args.column)
     if args.invert:
         voltage = -voltage
-    return time, voltage, prbs7(args.seed, args.bits)
+    return time, voltage
+
+
+def load(args):
+    return (*load_waveform(args), prbs7(args.seed, args.bits))
 
 
 def main(argv=None):

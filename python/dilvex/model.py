@@ -865,14 +865,19 @@ def kit_mismatch(models_global, models_resistors):
     return kit
 
 
-def cell_devices(netlist, cell):
-    # instances of one subcircuit with W, L and nf where they are numbers
+def cell_lines(netlist, cell):
+    # one subcircuit's lines, continuations joined
     text = re.sub(r"\n\+", " ", netlist)
     inside = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not inside:
         raise ModelError(f"netlist has no subcircuit {cell}")
+    return inside[1].splitlines()
+
+
+def cell_devices(netlist, cell):
+    # instances of one subcircuit with W, L and nf where they are numbers
     devices = {}
-    for line in inside[1].splitlines():
+    for line in cell_lines(netlist, cell):
         fields = line.split()
         if fields and fields[0][0] in "xX":
             devices[fields[0].lower()] = {key.lower(): float(number) for key, number in

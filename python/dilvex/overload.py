@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from dilvex.errors import DilvexError, WaveformError
-from dilvex.eye import checked_bits, checked_number, checked_waveform, read_wrdata, sample_bits
+from dilvex.eye import add_waveform_arguments, checked_bits, checked_number, checked_waveform, load_waveform, sample_bits
 from dilvex.link import slice_bits
 from dilvex.prbs import prbs7
 
@@ -77,20 +77,13 @@ def overload_errors(time, voltage, period, start, preamble, burst, after, search
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dilvex.overload",
                                      description="bit errors after an overload burst, sliced at the threshold and phase held from the preamble")
-    parser.add_argument("file", help="ngspice wrdata output, time in the first column")
-    parser.add_argument("--column", type=int, default=2, help="column of the differential output, counted from 1 (default 2)")
-    parser.add_argument("--period", type=float, default=2.5e-9, help="bit period in s (default 2.5e-9)")
-    parser.add_argument("--start", type=float, required=True, help="approximate start of the first preamble bit at the output, in s")
+    add_waveform_arguments(parser, start="approximate start of the first preamble bit at the output, in s")
     parser.add_argument("--preamble", type=int, default=PREAMBLE_BITS, help=f"bits before the burst (default {PREAMBLE_BITS})")
     parser.add_argument("--burst", type=int, default=BURST_BITS, help=f"bits of the burst (default {BURST_BITS})")
     parser.add_argument("--after", type=int, default=AFTER_BITS, help=f"bits after the burst, all counted (default {AFTER_BITS})")
-    parser.add_argument("--search", type=float, help="latency search either side of mid-bit, in s (default one bit period)")
-    parser.add_argument("--invert", action="store_true", help="negate the waveform")
     args = parser.parse_args(argv)
     try:
-        time, voltage = read_wrdata(args.file, args.column)
-        if args.invert:
-            voltage = -voltage
+        time, voltage = load_waveform(args)
         preamble, burst, after = pattern(args.preamble, args.burst, args.after)
         overload = overload_errors(time, voltage, args.period, args.start, preamble, len(burst), after, search=args.search)
     except (DilvexError, OSError) as error:
