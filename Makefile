@@ -1,4 +1,4 @@
-CELLS := cg_input gain_stage sf_buffer bias_gen trim_reference trim_dac
+CELLS := cg_input gain_stage sf_buffer bias_gen trim_reference trim_dac sleep_control
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory'
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

@@ -6,19 +6,19 @@ vsup vdd 0 {vdd}
 vpd vpd 0 1.8
 xiref vdd iref iref_source
 xpins vdd 0 t4 t3 t2 t1 t0 trim_pins code=0
-xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vclamp bias_gen
+xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vclamp vdd 0 vdd 0 bias_gen
 xreference vdd 0 vbdac refloop refloop trim_reference
-xsig vdd 0 pad_in a vbcg vbsink vload vclamp cg_input
-xrep vdd 0 pad_rep b vbcg vbsink vload vclamp cg_input
+xsig vdd 0 pad_in a vbcg vbsink vload vclamp vdd cg_input
+xrep vdd 0 pad_rep b vbcg vbsink vload vclamp vdd cg_input
 xcrep pad_rep vpd sky130_fd_pr__cap_mim_m3_1 W=11.8 L=11.8 MF=1
 xrfsig vload vdd 0 sky130_fd_pr__res_high_po_5p73 W=5.73 L=2.24
 xrfrep vload vdd 0 sky130_fd_pr__res_high_po_5p73 W=5.73 L=2.24
 xcfsig 0 vload 0 0 sky130_fd_pr__nfet_01v8 L=10 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xcfrep 0 vload 0 0 sky130_fd_pr__nfet_01v8 L=10 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xgain vdd 0 a b gp gn vbtail vcmref cmo cmi gain_stage
-xbufp vdd 0 gp outp vbsf sf_buffer
-xbufn vdd 0 gn outn vbsf sf_buffer
-xdac vdd 0 vbdac en_p[4] en_p[3] en_p[2] en_p[1] en_p[0] en_n[4] en_n[3] en_n[2] en_n[1] en_n[0] gp gn trim_dac
+xgain vdd 0 a b gp gn vbtail vcmref cmo cmi vdd vdd 0 gain_stage
+xbufp vdd 0 gp outp vbsf vdd sf_buffer
+xbufn vdd 0 gn outn vbsf vdd sf_buffer
+xdac vdd 0 vbdac en_p[4] en_p[3] en_p[2] en_p[1] en_p[0] en_n[4] en_n[3] en_n[2] en_n[1] en_n[0] gp gn vdd vdd 0 trim_dac
 xdec vdd 0 t4 t3 t2 t1 t0 en_p[4] en_p[3] en_p[2] en_p[1] en_p[0] en_n[4] en_n[3] en_n[2] en_n[1] en_n[0] trim_decoder
 xpd vpd pd pad_in photodiode
 xpadin pad_in ring_pad

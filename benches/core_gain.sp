@@ -8,7 +8,7 @@ core_gain: differential gain of the drawn core from a current into pad_in, loade
 
 vsup vdd 0 {vdd}
 vpd vpd 0 1.8
-xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref vclamp frontend_core
+xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref vclamp vdd vdd 0 frontend_core
 xpadin pad_in ring_pad
 xpadrep pad_rep ring_pad
 iin 0 pad_in dc 0 ac 1

@@ -15,7 +15,7 @@ xdecoder vdd 0 trim4 trim3 trim2 trim1 trim0
 
 * the dac supply pin carries the dump current alone
 vsense_dump vdd vdd_dac 0
-xdac vdd_dac 0 vbdac en_p4 en_p3 en_p2 en_p1 en_p0 en_n4 en_n3 en_n2 en_n1 en_n0 dac_p dac_n trim_dac
+xdac vdd_dac 0 vbdac en_p4 en_p3 en_p2 en_p1 en_p0 en_n4 en_n3 en_n2 en_n1 en_n0 dac_p dac_n vdd_dac vdd_dac 0 trim_dac
 
 * the unit reference with its loop closed, as in the macro
 xref vdd 0 vbdac refloop refloop trim_reference
@@ -37,7 +37,7 @@ vsense_p out_p dac_p 0
 vsense_n out_n dac_n 0
 
 * second copy on a bench diode of two units fed an ideal current, for the dac's own supply rejection
-xdac_own vdd 0 vbdac_own en_p4 en_p3 en_p2 en_p1 en_p0 en_n4 en_n3 en_n2 en_n1 en_n0 own_dac_p own_dac_n trim_dac
+xdac_own vdd 0 vbdac_own en_p4 en_p3 en_p2 en_p1 en_p0 en_n4 en_n3 en_n2 en_n1 en_n0 own_dac_p own_dac_n vdd vdd 0 trim_dac
 iref_own vdd vbdac_own 8.5u
 xdiode_own0 vbdac_own vbdac_own 0 0 sky130_fd_pr__nfet_01v8 L=4.5 W=1.5 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'

@@ -38,7 +38,7 @@ vsup vdd 0 {vdd}
 vpd vpd 0 1.8
 xiref vdd iref iref_source
 xpins vdd 0 t4 t3 t2 t1 t0 trim_pins code=0
-xdut vdd 0 pad_in pad_rep vpd outp outn iref t4 t3 t2 t1 t0 dilvex
+xdut vdd 0 pad_in pad_rep vpd outp outn iref t4 t3 t2 t1 t0 vdd dilvex
 xpd vpd pd pad_in photodiode
 xpadin pad_in ring_pad
 xpadrep pad_rep ring_pad

@@ -23,7 +23,7 @@ vsup vdd 0 dc {supply} ac 0
 vpd vpd 0 dc 1.8 ac 0
 xiref vdd iref iref_source
 xpins vdd 0 t4 t3 t2 t1 t0 trim_pins code={trim_code}
-xdut vdd 0 pad_in pad_rep vpd outp outn iref t4 t3 t2 t1 t0 dilvex
+xdut vdd 0 pad_in pad_rep vpd outp outn iref t4 t3 t2 t1 t0 vdd dilvex
 xpd vpd pd pad_in photodiode
 xpadin pad_in ring_pad route={pad_route}
 xpadrep pad_rep ring_pad route={rep_route}
@@ -34,7 +34,7 @@ cloadn outn 0 150f
 * design bias current: a second bias_gen held live by a small current into its core,
 * read by a meter equal to its vbtail reference; 0.1 uA moves its current by under 1%
 xirefdesign vdd irefdesign iref_source
-xdesign vdd 0 irefdesign vbcgd vbsinkd vbtaild vbsfd vcmrefd vclampd bias_gen
+xdesign vdd 0 irefdesign vbcgd vbsinkd vbtaild vbsfd vcmrefd vclampd vdd 0 vdd 0 bias_gen
 ikeep vdd xdesign.vbn 0.1u
 xmeterdesign meterdesign vbtaild 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 vmeterdesign vdd meterdesign 0

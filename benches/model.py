@@ -27,7 +27,7 @@ BIAS_LINES = ("vbcg", "vbsink", "vbtail", "vbsf", "vcmref", "vclamp", "vbdac")
 BIAS = """
 vsup vdd 0 {vdd}
 xiref vdd iref iref_source
-xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vclamp bias_gen
+xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vclamp vdd 0 vdd 0 bias_gen
 xreference vdd 0 vbdac loop loop trim_reference
 .control
 set num_threads=1
@@ -43,10 +43,10 @@ CORE = """
 vsup vdd 0 {{vdd}}
 vpd vpd 0 1.8
 {bias}
-xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref vclamp frontend_core
-xbufp vdd 0 gp outp vbsf sf_buffer
-xbufn vdd 0 gn outn vbsf sf_buffer
-xdac vdd 0 vbdac 0 0 0 0 0 0 0 0 0 0 gp gn trim_dac
+xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref vclamp vdd vdd 0 frontend_core
+xbufp vdd 0 gp outp vbsf vdd sf_buffer
+xbufn vdd 0 gn outn vbsf vdd sf_buffer
+xdac vdd 0 vbdac 0 0 0 0 0 0 0 0 0 0 gp gn vdd vdd 0 trim_dac
 cloadp outp 0 150f
 cloadn outn 0 150f
 ipad 0 pad_in dc 0 ac 0
@@ -96,16 +96,16 @@ write core_sink_gate.raw v(xcore.a)
 CELLS = """
 vsup vdd 0 {{vdd}}
 {bias}
-xsig vdd 0 pad a vbcg vbsink vdd vclamp cg_input
+xsig vdd 0 pad a vbcg vbsink vdd vclamp vdd cg_input
 ipad 0 pad dc 0 ac 0
 icg a pad dc 0 ac 0
 ia 0 a dc 0 ac 0
 vinp inp 0 {level_a}
 vinn inn 0 {level_b}
-xgain vdd 0 inp inn gp gn vbtail vcmref cmfb cmfb gain_stage
+xgain vdd 0 inp inn gp gn vbtail vcmref cmfb cmfb vdd vdd 0 gain_stage
 ig gn gp dc 0 ac 0
 vgate gate 0 dc {level_gp} ac 0
-xbuf vdd 0 gate out vbsf sf_buffer
+xbuf vdd 0 gate out vbsf vdd sf_buffer
 cload out 0 150f
 iout 0 out dc 0 ac 0
 .control
@@ -169,15 +169,15 @@ SUPPLY = """
 vsup vdd 0 dc {{vdd}} ac 1
 vpd vpd 0 1.8
 xiref vdd iref iref_source
-xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vclamp bias_gen
+xbias vdd 0 iref vbcg vbsink vbtail vbsf vcmref vclamp vdd 0 vdd 0 bias_gen
 xreference vdd 0 vbdac loop loop trim_reference
-xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref vclamp frontend_core
-xbufp vdd 0 gp outp vbsf sf_buffer
-xbufn vdd 0 gn outn vbsf sf_buffer
+xcore vdd 0 pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref vclamp vdd vdd 0 frontend_core
+xbufp vdd 0 gp outp vbsf vdd sf_buffer
+xbufn vdd 0 gn outn vbsf vdd sf_buffer
 * the decoder's enables, high at the supply: all to gp at 15, all to gn at -15
 eplus plus 0 vdd 0 0
 eminus minus 0 vdd 0 0
-xdac vdd 0 vbdac plus plus plus plus plus minus minus minus minus minus gp gn trim_dac
+xdac vdd 0 vbdac plus plus plus plus plus minus minus minus minus minus gp gn vdd vdd 0 trim_dac
 xpd vpd pd pad_in photodiode
 xpadin pad_in ring_pad
 xpadrep pad_rep ring_pad
@@ -209,7 +209,7 @@ vsup vdd 0 dc {{vdd}} ac 1
 xreference vdd 0 vbdac loop loop trim_reference
 eplus plus 0 vdd 0 1
 eminus minus 0 vdd 0 0
-xdac vdd 0 vbdac plus plus plus plus plus minus minus minus minus minus injp injn trim_dac
+xdac vdd 0 vbdac plus plus plus plus plus minus minus minus minus minus injp injn vdd vdd 0 trim_dac
 vinjp injp 0 dc {level_gp}
 vinjn injn 0 dc {level_gn}
 .control

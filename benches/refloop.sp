@@ -5,7 +5,7 @@ refloop: loop gain of the trim reference by Tian's probe
 * and the DAC on vbdac with every segment on its dump
 vsup vdd 0 {vdd}
 xreference vdd 0 vbdac loop_out loop_in trim_reference
-xdac vdd 0 vbdac 0 0 0 0 0 0 0 0 0 0 vdd vdd trim_dac
+xdac vdd 0 vbdac 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd 0 trim_dac
 
 * probe: voltage in series, current into its positive side
 vprobe loop_out loop_in dc 0 ac 1

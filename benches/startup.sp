@@ -2,8 +2,8 @@ bias_gen and trim_reference start-up from 0 V with 10 ns and 100 us supply ramps
 
 * the users of each copy, and an I_b meter on vbtail
 .subckt bias_users vdd vbcg vbsink vbtail vbsf vcmref vclamp meter
-xsig vdd 0 padp ap vbcg vbsink vdd vclamp cg_input
-xrep vdd 0 padn an vbcg vbsink vdd vclamp cg_input
+xsig vdd 0 padp ap vbcg vbsink vdd vclamp vdd cg_input
+xrep vdd 0 padn an vbcg vbsink vdd vclamp vdd cg_input
 xtail vdd vbtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=120 nf=30 ad=17.4 as=18.56 pd=129.28 ps=137.92
 xfollowp vdd vbsf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 xfollown vdd vbsf 0 0 sky130_fd_pr__nfet_01v8 L=1 W=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
@@ -14,7 +14,7 @@ xmeter meter vbtail 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd
 
 * the DAC with every segment on its dump, and a meter of one DAC unit on vbdac
 .subckt reference_users vdd vbdac meter
-xdac vdd 0 vbdac 0 0 0 0 0 0 0 0 0 0 vdd vdd trim_dac
+xdac vdd 0 vbdac 0 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd 0 trim_dac
 xmeter meter vbdac 0 0 sky130_fd_pr__nfet_01v8 L=4.5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends
 
@@ -22,7 +22,7 @@ xmeter meter vbdac 0 0 sky130_fd_pr__nfet_01v8 L=4.5 W=1.5 nf=1 ad=0.435 as=0.43
 vfast fast 0 pwl(0 0 10n {vdd})
 ireffast fast reffast pwl(0 0 10n 10u)
 rreffast fast reffast 10meg
-xfast fast 0 reffast cgfast sinkfast tailfast sffast cmfast clampfast bias_gen
+xfast fast 0 reffast cgfast sinkfast tailfast sffast cmfast clampfast fast 0 fast 0 bias_gen
 xusersfast fast cgfast sinkfast tailfast sffast cmfast clampfast meterfast bias_users
 vmeterfast fast meterfast 0
 xreferencefast fast 0 dacfast loopfast loopfast trim_reference
@@ -33,7 +33,7 @@ vunitfast fast unitfast 0
 vslow slow 0 pwl(0 0 100u {vdd})
 irefslow slow refslow pwl(0 0 100u 10u)
 rrefslow slow refslow 10meg
-xslow slow 0 refslow cgslow sinkslow tailslow sfslow cmslow clampslow bias_gen
+xslow slow 0 refslow cgslow sinkslow tailslow sfslow cmslow clampslow slow 0 slow 0 bias_gen
 xusersslow slow cgslow sinkslow tailslow sfslow cmslow clampslow meterslow bias_users
 vmeterslow slow meterslow 0
 xreferenceslow slow 0 dacslow loopslow loopslow trim_reference
@@ -46,7 +46,7 @@ vunitslow slow unitslow 0
 vdesign design 0 {vdd}
 irefdesign design refdesign 10u
 rrefdesign design refdesign 10meg
-xdesign design 0 refdesign cgdesign sinkdesign taildesign sfdesign cmdesign clampdesign bias_gen
+xdesign design 0 refdesign cgdesign sinkdesign taildesign sfdesign cmdesign clampdesign design 0 design 0 bias_gen
 xusersdesign design cgdesign sinkdesign taildesign sfdesign cmdesign clampdesign meterdesign bias_users
 vmeterdesign design meterdesign 0
 ikick 0 xdesign.vbn pulse(0 20u 1u 10n 10n 200n)

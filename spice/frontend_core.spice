@@ -1,8 +1,8 @@
 * frontend_core: signal and replica input stages, replica MIM, load rail filter, gain stage
 
-.subckt frontend_core vdd vss pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref vclamp
-xsig vdd vss pad_in a vbcg vbsink vload vclamp cg_input
-xrep vdd vss pad_rep b vbcg vbsink vload vclamp cg_input
+.subckt frontend_core vdd vss pad_in pad_rep vpd gp gn vbcg vbsink vbtail vcmref vclamp wake link link_b
+xsig vdd vss pad_in a vbcg vbsink vload vclamp wake cg_input
+xrep vdd vss pad_rep b vbcg vbsink vload vclamp wake cg_input
 
 * stands in for the photodiode capacitance on the replica side; with the 14 fF of its drawn plate
 * wiring it is 0.30 pF at tt, 0.34 pF at ss and 0.26 pF at ff
@@ -16,5 +16,5 @@ xrfrep vload vdd vss sky130_fd_pr__res_high_po_5p73 W=5.73 L=2.24 mult=1 m=1
 xcfsig vss vload vss vss sky130_fd_pr__nfet_01v8 L=10 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 xcfrep vss vload vss vss sky130_fd_pr__nfet_01v8 L=10 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
 
-xgain vdd vss a b gp gn vbtail vcmref cmfb cmfb gain_stage
+xgain vdd vss a b gp gn vbtail vcmref cmfb cmfb wake link link_b gain_stage
 .ends frontend_core

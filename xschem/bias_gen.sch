@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 620 -640 0 0 {name=l7 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 660 -640 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=MN1
 W=8
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 280 -380 0 0 {name=l11 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -380 0 0 {name=MN2
 W=32
-L=2
+L=4
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 620 -380 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 660 -380 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 640 -120 0 0 {name=RS
 W=1.41
-L=17.4
+L=34.8
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -142,9 +142,9 @@ C {devices/lab_pin.sym} 640 -150 0 1 {name=l17 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 640 -90 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -640 0 0 {name=MP5
-W=80
+W=160
 L=4
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -156,8 +156,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1000 -670 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1000 -610 0 1 {name=l21 sig_type=std_logic lab=vbtail}
-C {devices/lab_pin.sym} 960 -640 0 0 {name=l22 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1000 -610 0 1 {name=l21 sig_type=std_logic lab=p5d}
+C {devices/lab_pin.sym} 960 -640 0 0 {name=l22 sig_type=std_logic lab=vbph}
 C {devices/lab_pin.sym} 1000 -640 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 980 -380 0 0 {name=MN5
 W=16
@@ -173,14 +173,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1000 -410 0 1 {name=l24 sig_type=std_logic lab=vbtail}
-C {devices/lab_pin.sym} 1000 -350 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 960 -380 0 0 {name=l26 sig_type=std_logic lab=vbtail}
+C {devices/lab_pin.sym} 1000 -410 0 1 {name=l24 sig_type=std_logic lab=vbtaili}
+C {devices/lab_pin.sym} 1000 -350 0 1 {name=l25 sig_type=std_logic lab=n5s}
+C {devices/lab_pin.sym} 960 -380 0 0 {name=l26 sig_type=std_logic lab=vbtaili}
 C {devices/lab_pin.sym} 1000 -380 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -640 0 0 {name=MP6
-W=20
+W=40
 L=4
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -192,8 +192,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1340 -670 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1340 -610 0 1 {name=l29 sig_type=std_logic lab=vbsf}
-C {devices/lab_pin.sym} 1300 -640 0 0 {name=l30 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1340 -610 0 1 {name=l29 sig_type=std_logic lab=p6d}
+C {devices/lab_pin.sym} 1300 -640 0 0 {name=l30 sig_type=std_logic lab=vbph}
 C {devices/lab_pin.sym} 1340 -640 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 -380 0 0 {name=MN6
 W=4
@@ -209,9 +209,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 -410 0 1 {name=l32 sig_type=std_logic lab=vbsf}
-C {devices/lab_pin.sym} 1340 -350 0 1 {name=l33 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1300 -380 0 0 {name=l34 sig_type=std_logic lab=vbsf}
+C {devices/lab_pin.sym} 1340 -410 0 1 {name=l32 sig_type=std_logic lab=vbsfi}
+C {devices/lab_pin.sym} 1340 -350 0 1 {name=l33 sig_type=std_logic lab=n6s}
+C {devices/lab_pin.sym} 1300 -380 0 0 {name=l34 sig_type=std_logic lab=vbsfi}
 C {devices/lab_pin.sym} 1340 -380 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 980 -120 0 0 {name=CWT
 m=1
@@ -306,7 +306,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 890 0 1 {name=l56 sig_type=std_logic lab=nr0}
-C {devices/lab_pin.sym} 300 950 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 300 950 0 1 {name=l57 sig_type=std_logic lab=rr0b}
 C {devices/lab_pin.sym} 280 920 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 400 0 0 {name=RF
 W=0.69
@@ -315,7 +315,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 370 0 1 {name=l59 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 300 430 0 1 {name=l60 sig_type=std_logic lab=vbsink}
+C {devices/lab_pin.sym} 300 430 0 1 {name=l60 sig_type=std_logic lab=vbsinkf}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 300 660 0 0 {name=CWS
 m=1
@@ -349,7 +349,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 640 890 0 1 {name=l68 sig_type=std_logic lab=nr1}
-C {devices/lab_pin.sym} 640 950 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 640 950 0 1 {name=l69 sig_type=std_logic lab=rr1b}
 C {devices/lab_pin.sym} 620 920 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 400 0 0 {name=MPDC
 W=40
@@ -411,8 +411,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1340 110 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1340 170 0 1 {name=l97 sig_type=std_logic lab=vbcgi}
-C {devices/lab_pin.sym} 1300 140 0 0 {name=l98 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 1340 170 0 1 {name=l97 sig_type=std_logic lab=pgd}
+C {devices/lab_pin.sym} 1300 140 0 0 {name=l98 sig_type=std_logic lab=nph}
 C {devices/lab_pin.sym} 1340 140 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 400 0 0 {name=MCG
 W=3.2
@@ -466,8 +466,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 -670 0 1 {name=l111 sig_type=std_logic lab=vcmref}
-C {devices/lab_pin.sym} 2020 -610 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1980 -640 0 0 {name=l113 sig_type=std_logic lab=vbtail}
+C {devices/lab_pin.sym} 2020 -610 0 1 {name=l112 sig_type=std_logic lab=n7s}
+C {devices/lab_pin.sym} 1980 -640 0 0 {name=l113 sig_type=std_logic lab=vbtaili}
 C {devices/lab_pin.sym} 2020 -640 0 1 {name=l114 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2340 -540 0 0 {name=RC0
 W=2.85
@@ -608,7 +608,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1660 870 0 1 {name=l156 sig_type=std_logic lab=vbcg}
-C {devices/lab_pin.sym} 1660 930 0 1 {name=l157 sig_type=std_logic lab=vbcgi}
+C {devices/lab_pin.sym} 1660 930 0 1 {name=l157 sig_type=std_logic lab=vbcgh}
 C {devices/lab_pin.sym} 1640 900 0 0 {name=l158 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 140 0 0 {name=MPK
 W=40
@@ -626,8 +626,8 @@ spiceprefix=X
 }
 T {copy of MPD, 10 uA through RK into ncg} 2760 130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2720 110 0 1 {name=l159 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2720 170 0 1 {name=l160 sig_type=std_logic lab=tk}
-C {devices/lab_pin.sym} 2680 140 0 0 {name=l161 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 2720 170 0 1 {name=l160 sig_type=std_logic lab=pkd}
+C {devices/lab_pin.sym} 2680 140 0 0 {name=l161 sig_type=std_logic lab=nph}
 C {devices/lab_pin.sym} 2720 140 0 1 {name=l162 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 2700 660 0 0 {name=RK
 W=0.69
@@ -657,8 +657,8 @@ spiceprefix=X
 T {W 20u L 0.15u: replica of the pad clamps (W 80u),
 diode from tk at about 3 uA, so vclamp sits one clamp threshold below tk} 3160 390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3120 370 0 1 {name=l166 sig_type=std_logic lab=tk}
-C {devices/lab_pin.sym} 3120 430 0 1 {name=l167 sig_type=std_logic lab=vclamp}
-C {devices/lab_pin.sym} 3080 400 0 0 {name=l168 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 3120 430 0 1 {name=l167 sig_type=std_logic lab=vclampi}
+C {devices/lab_pin.sym} 3080 400 0 0 {name=l168 sig_type=std_logic lab=vclampi}
 C {devices/lab_pin.sym} 3120 400 0 1 {name=l169 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3100 660 0 0 {name=RDL
 W=0.35
@@ -667,7 +667,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 T {100k: the replica's current} 3160 650 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3100 630 0 1 {name=l170 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 3100 630 0 1 {name=l170 sig_type=std_logic lab=vclampi}
 C {devices/lab_pin.sym} 3100 690 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3080 660 0 0 {name=l172 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 400 0 0 {name=CCL model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
@@ -675,3 +675,431 @@ T {MIM 20u x 20u, about 0.8 pF: holds vclamp while the clamps conduct} 3560 390 
 C {devices/lab_pin.sym} 3500 370 0 1 {name=l173 sig_type=std_logic lab=vclamp}
 C {devices/lab_pin.sym} 3500 430 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {devices/opin.sym} 40 -460 0 0 {name=p9 lab=vclamp}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=SP5
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1170 0 1 {name=l175 sig_type=std_logic lab=vbtaili}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=l176 sig_type=std_logic lab=p5d}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l177 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 320 1200 0 1 {name=l178 sig_type=std_logic lab=vss}
+T {cuts MP5 asleep} 360 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1200 0 0 {name=SP6
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 1170 0 1 {name=l179 sig_type=std_logic lab=vbsfi}
+C {devices/lab_pin.sym} 660 1230 0 1 {name=l180 sig_type=std_logic lab=p6d}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l181 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 660 1200 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1200 0 0 {name=SPG
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 1230 0 1 {name=l183 sig_type=std_logic lab=pgd}
+C {devices/lab_pin.sym} 1000 1170 0 1 {name=l184 sig_type=std_logic lab=vbcgi}
+C {devices/lab_pin.sym} 960 1200 0 0 {name=l185 sig_type=std_logic lab=wake_b}
+C {devices/lab_pin.sym} 1000 1200 0 1 {name=l186 sig_type=std_logic lab=vdd}
+T {cuts the vbcg copies} 1040 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1200 0 0 {name=SPK
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 1230 0 1 {name=l187 sig_type=std_logic lab=pkd}
+C {devices/lab_pin.sym} 1340 1170 0 1 {name=l188 sig_type=std_logic lab=tk}
+C {devices/lab_pin.sym} 1300 1200 0 0 {name=l189 sig_type=std_logic lab=wake_b}
+C {devices/lab_pin.sym} 1340 1200 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MHTN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1470 0 1 {name=l191 sig_type=std_logic lab=vbtaili}
+C {devices/lab_pin.sym} 320 1530 0 1 {name=l192 sig_type=std_logic lab=vbtail}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l193 sig_type=std_logic lab=link}
+C {devices/lab_pin.sym} 320 1500 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MHTP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1730 0 1 {name=l195 sig_type=std_logic lab=vbtaili}
+C {devices/lab_pin.sym} 320 1670 0 1 {name=l196 sig_type=std_logic lab=vbtail}
+C {devices/lab_pin.sym} 280 1700 0 0 {name=l197 sig_type=std_logic lab=link_b}
+C {devices/lab_pin.sym} 320 1700 0 1 {name=l198 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1500 0 0 {name=MHFN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 1470 0 1 {name=l199 sig_type=std_logic lab=vbsfi}
+C {devices/lab_pin.sym} 660 1530 0 1 {name=l200 sig_type=std_logic lab=vbsf}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l201 sig_type=std_logic lab=link}
+C {devices/lab_pin.sym} 660 1500 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1700 0 0 {name=MHFP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 1730 0 1 {name=l203 sig_type=std_logic lab=vbsfi}
+C {devices/lab_pin.sym} 660 1670 0 1 {name=l204 sig_type=std_logic lab=vbsf}
+C {devices/lab_pin.sym} 620 1700 0 0 {name=l205 sig_type=std_logic lab=link_b}
+C {devices/lab_pin.sym} 660 1700 0 1 {name=l206 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1500 0 0 {name=MHGN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 1470 0 1 {name=l207 sig_type=std_logic lab=vbcgi}
+C {devices/lab_pin.sym} 1000 1530 0 1 {name=l208 sig_type=std_logic lab=vbcgh}
+C {devices/lab_pin.sym} 960 1500 0 0 {name=l209 sig_type=std_logic lab=link}
+C {devices/lab_pin.sym} 1000 1500 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1700 0 0 {name=MHGP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 1730 0 1 {name=l211 sig_type=std_logic lab=vbcgi}
+C {devices/lab_pin.sym} 1000 1670 0 1 {name=l212 sig_type=std_logic lab=vbcgh}
+C {devices/lab_pin.sym} 960 1700 0 0 {name=l213 sig_type=std_logic lab=link_b}
+C {devices/lab_pin.sym} 1000 1700 0 1 {name=l214 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1500 0 0 {name=MHCN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 1470 0 1 {name=l215 sig_type=std_logic lab=vclampi}
+C {devices/lab_pin.sym} 1340 1530 0 1 {name=l216 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 1300 1500 0 0 {name=l217 sig_type=std_logic lab=link}
+C {devices/lab_pin.sym} 1340 1500 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 1700 0 0 {name=MHCP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 1730 0 1 {name=l219 sig_type=std_logic lab=vclampi}
+C {devices/lab_pin.sym} 1340 1670 0 1 {name=l220 sig_type=std_logic lab=vclamp}
+C {devices/lab_pin.sym} 1300 1700 0 0 {name=l221 sig_type=std_logic lab=link_b}
+C {devices/lab_pin.sym} 1340 1700 0 1 {name=l222 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 1500 0 0 {name=MHSN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 1470 0 1 {name=l223 sig_type=std_logic lab=vbsinkf}
+C {devices/lab_pin.sym} 1680 1530 0 1 {name=l224 sig_type=std_logic lab=vbsink}
+C {devices/lab_pin.sym} 1640 1500 0 0 {name=l225 sig_type=std_logic lab=link}
+C {devices/lab_pin.sym} 1680 1500 0 1 {name=l226 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 1700 0 0 {name=MHSP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 1730 0 1 {name=l227 sig_type=std_logic lab=vbsinkf}
+C {devices/lab_pin.sym} 1680 1670 0 1 {name=l228 sig_type=std_logic lab=vbsink}
+C {devices/lab_pin.sym} 1640 1700 0 0 {name=l229 sig_type=std_logic lab=link_b}
+C {devices/lab_pin.sym} 1680 1700 0 1 {name=l230 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MHPN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 1470 0 1 {name=l231 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2020 1530 0 1 {name=l232 sig_type=std_logic lab=vbph}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l233 sig_type=std_logic lab=link}
+C {devices/lab_pin.sym} 2020 1500 0 1 {name=l234 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1700 0 0 {name=MHPP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2020 1730 0 1 {name=l235 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2020 1670 0 1 {name=l236 sig_type=std_logic lab=vbph}
+C {devices/lab_pin.sym} 1980 1700 0 0 {name=l237 sig_type=std_logic lab=link_b}
+C {devices/lab_pin.sym} 2020 1700 0 1 {name=l238 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1500 0 0 {name=MHNN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 1470 0 1 {name=l239 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 2360 1530 0 1 {name=l240 sig_type=std_logic lab=nph}
+C {devices/lab_pin.sym} 2320 1500 0 0 {name=l241 sig_type=std_logic lab=link}
+C {devices/lab_pin.sym} 2360 1500 0 1 {name=l242 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 1700 0 0 {name=MHNP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 1730 0 1 {name=l243 sig_type=std_logic lab=np}
+C {devices/lab_pin.sym} 2360 1670 0 1 {name=l244 sig_type=std_logic lab=nph}
+C {devices/lab_pin.sym} 2320 1700 0 0 {name=l245 sig_type=std_logic lab=link_b}
+C {devices/lab_pin.sym} 2360 1700 0 1 {name=l246 sig_type=std_logic lab=vdd}
+T {line holds: each line keeps its charge while link is low, so the stopped devices' channel charge returns to it at the wake} 300 1420 0 0 0.2 0.2 {}
+T {the copies' gates hold apart from vbp and np, so that their channel charge does not move the core} 300 1440 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 40 -440 0 0 {name=p10 lab=wake}
+C {devices/ipin.sym} 40 -410 0 0 {name=p11 lab=wake_b}
+C {devices/ipin.sym} 40 -380 0 0 {name=p12 lab=link}
+C {devices/ipin.sym} 40 -350 0 0 {name=p13 lab=link_b}
+T {replicas of the branch switches, always on, at the current density of the switches they copy} 300 1820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1900 0 0 {name=SR0
+W=1.33
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1870 0 1 {name=l247 sig_type=std_logic lab=rr0b}
+C {devices/lab_pin.sym} 320 1930 0 1 {name=l248 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1900 0 0 {name=l249 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 1900 0 1 {name=l250 sig_type=std_logic lab=vss}
+T {W 1.33u: the sink switch at 10 uA} 360 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1900 0 0 {name=SR1
+W=1.33
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 1870 0 1 {name=l251 sig_type=std_logic lab=rr1b}
+C {devices/lab_pin.sym} 660 1930 0 1 {name=l252 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1900 0 0 {name=l253 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 660 1900 0 1 {name=l254 sig_type=std_logic lab=vss}
+T {as SR0} 700 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1900 0 0 {name=SN5
+W=8
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 1870 0 1 {name=l255 sig_type=std_logic lab=n5s}
+C {devices/lab_pin.sym} 1000 1930 0 1 {name=l256 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 960 1900 0 0 {name=l257 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1000 1900 0 1 {name=l258 sig_type=std_logic lab=vss}
+T {W 8u: the tail switch at 4 I_b} 1040 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1900 0 0 {name=SN6
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 1870 0 1 {name=l259 sig_type=std_logic lab=n6s}
+C {devices/lab_pin.sym} 1340 1930 0 1 {name=l260 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 1900 0 0 {name=l261 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1340 1900 0 1 {name=l262 sig_type=std_logic lab=vss}
+T {W 2u: the follower switch at I_b} 1380 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 1900 0 0 {name=SN7
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 1870 0 1 {name=l263 sig_type=std_logic lab=n7s}
+C {devices/lab_pin.sym} 1680 1930 0 1 {name=l264 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1640 1900 0 0 {name=l265 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 1900 0 1 {name=l266 sig_type=std_logic lab=vss}
+T {as the error tail switch} 1720 1890 0 0 0.2 0.2 {}

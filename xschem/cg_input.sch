@@ -143,10 +143,10 @@ C {devices/lab_pin.sym} 360 -300 0 0 {name=l9 sig_type=std_logic lab=vbsink}
 C {devices/lab_pin.sym} 400 -270 0 1 {name=l10 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 400 -300 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 -210 0 1 {name=l12 sig_type=std_logic lab=src}
-C {devices/lab_pin.sym} 400 -150 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 -150 0 1 {name=l13 sig_type=std_logic lab=sbot}
 C {devices/lab_pin.sym} 380 -180 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 520 -210 0 1 {name=l15 sig_type=std_logic lab=src}
-C {devices/lab_pin.sym} 520 -150 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 520 -150 0 1 {name=l16 sig_type=std_logic lab=sbot}
 C {devices/lab_pin.sym} 500 -180 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 -330 0 1 {name=l18 sig_type=std_logic lab=pad}
 C {devices/lab_pin.sym} 1100 -270 0 1 {name=l19 sig_type=std_logic lab=vss}
@@ -160,5 +160,44 @@ C {devices/lab_pin.sym} 540 -270 0 1 {name=l29 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 540 -300 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 -150 0 1 {name=l31 sig_type=std_logic lab=pad}
 C {devices/lab_pin.sym} 1080 -120 0 0 {name=l32 sig_type=std_logic lab=vclamp}
-C {devices/lab_pin.sym} 1120 -90 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1120 -90 0 1 {name=l33 sig_type=std_logic lab=csw}
 C {devices/lab_pin.sym} 1120 -120 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 380 60 0 0 {name=MSW
+W=40
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 400 30 0 1 {name=l35 sig_type=std_logic lab=sbot}
+C {devices/lab_pin.sym} 400 90 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 360 60 0 0 {name=l37 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 400 60 0 1 {name=l38 sig_type=std_logic lab=vss}
+T {sink switch below R_S: W 40u holds 3 mV at 0.3 mA, and its junctions sit on a node that R_on ties to vss} 440 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 60 0 0 {name=MCSW
+W=40
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l39 sig_type=std_logic lab=csw}
+C {devices/lab_pin.sym} 1120 90 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1080 60 0 0 {name=l41 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 1120 60 0 1 {name=l42 sig_type=std_logic lab=vss}
+T {clamp switch: asleep the pad rises once the sink stops, and the clamp would carry 30 uA at ff, 85 C} 1160 50 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 40 40 0 0 {name=p9 lab=wake}

@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 600 -430 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 600 -460 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 -370 0 1 {name=l29 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 460 -340 0 0 {name=l30 sig_type=std_logic lab=vbtail}
-C {devices/lab_pin.sym} 500 -310 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 500 -310 0 1 {name=l31 sig_type=std_logic lab=tsw}
 C {devices/lab_pin.sym} 500 -340 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 900 -830 0 1 {name=l33 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 900 -890 0 1 {name=l34 sig_type=std_logic lab=outp}
@@ -364,21 +364,100 @@ C {devices/lab_pin.sym} 1200 -390 0 1 {name=l61 sig_type=std_logic lab=etail}
 C {devices/lab_pin.sym} 1200 -420 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1050 -330 0 1 {name=l63 sig_type=std_logic lab=etail}
 C {devices/lab_pin.sym} 1010 -300 0 0 {name=l64 sig_type=std_logic lab=vbtail}
-C {devices/lab_pin.sym} 1050 -270 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1050 -270 0 1 {name=l65 sig_type=std_logic lab=esw}
 C {devices/lab_pin.sym} 1050 -300 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1500 -690 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1460 -660 0 0 {name=l68 sig_type=std_logic lab=cmfb_in}
+C {devices/lab_pin.sym} 1460 -660 0 0 {name=l68 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 1500 -630 0 1 {name=l69 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1500 -660 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 -590 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1460 -560 0 0 {name=l72 sig_type=std_logic lab=cmfb_in}
+C {devices/lab_pin.sym} 1460 -560 0 0 {name=l72 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 1500 -530 0 1 {name=l73 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1500 -560 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1700 -490 0 1 {name=l75 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1660 -460 0 0 {name=l76 sig_type=std_logic lab=cmfb_in}
+C {devices/lab_pin.sym} 1660 -460 0 0 {name=l76 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 1700 -430 0 1 {name=l77 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1700 -460 0 1 {name=l78 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1700 -390 0 1 {name=l79 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1660 -360 0 0 {name=l80 sig_type=std_logic lab=cmfb_in}
+C {devices/lab_pin.sym} 1660 -360 0 0 {name=l80 sig_type=std_logic lab=cmg}
 C {devices/lab_pin.sym} 1700 -330 0 1 {name=l81 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1700 -360 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -200 0 0 {name=MTSW
+W=60
+L=0.15
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 500 -230 0 1 {name=l83 sig_type=std_logic lab=tsw}
+C {devices/lab_pin.sym} 500 -170 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 460 -200 0 0 {name=l85 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 500 -200 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {tail switch: W 60u, 4 mV at 0.6 mA} 540 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1030 -200 0 0 {name=MESW
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1050 -230 0 1 {name=l87 sig_type=std_logic lab=esw}
+C {devices/lab_pin.sym} 1050 -170 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1010 -200 0 0 {name=l89 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 1050 -200 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {error tail switch} 1090 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 -250 0 0 {name=MHN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1500 -280 0 1 {name=l91 sig_type=std_logic lab=cmfb_in}
+C {devices/lab_pin.sym} 1500 -220 0 1 {name=l92 sig_type=std_logic lab=cmg}
+C {devices/lab_pin.sym} 1460 -250 0 0 {name=l93 sig_type=std_logic lab=link}
+C {devices/lab_pin.sym} 1500 -250 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -250 0 0 {name=MHP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 -220 0 1 {name=l95 sig_type=std_logic lab=cmfb_in}
+C {devices/lab_pin.sym} 1700 -280 0 1 {name=l96 sig_type=std_logic lab=cmg}
+C {devices/lab_pin.sym} 1660 -250 0 0 {name=l97 sig_type=std_logic lab=link_b}
+C {devices/lab_pin.sym} 1700 -250 0 1 {name=l98 sig_type=std_logic lab=vdd}
+T {cmg hold: asleep the correction gates keep their charge, since the error amplifier
+would take over 100 ns to slew their 1.6 pF back} 1480 -180 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 40 0 0 0 {name=p11 lab=wake}
+C {devices/ipin.sym} 40 40 0 0 {name=p12 lab=link}
+C {devices/ipin.sym} 40 80 0 0 {name=p13 lab=link_b}

@@ -43,9 +43,29 @@ C {devices/lab_pin.sym} 220 -270 0 1 {name=l4 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l6 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 -120 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 -120 0 1 {name=l8 sig_type=std_logic lab=ssw}
 C {devices/iopin.sym} 40 -340 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -310 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -280 0 0 {name=p3 lab=in}
 C {devices/opin.sym} 40 -250 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} 40 -220 0 0 {name=p5 lab=vbsf}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3
+W=40
+L=0.15
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l9 sig_type=std_logic lab=ssw}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l11 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {sink switch: W 40u, 4 mV at 0.4 mA} 260 -10 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 40 -190 0 0 {name=p6 lab=wake}

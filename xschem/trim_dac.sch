@@ -208,7 +208,7 @@ L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1500 -570 0 1 {name=l40 sig_type=std_logic lab=vbdac}
+C {devices/lab_pin.sym} 1500 -570 0 1 {name=l40 sig_type=std_logic lab=vbdach}
 C {devices/lab_pin.sym} 1500 -510 0 1 {name=l41 sig_type=std_logic lab=unit_gate}
 C {devices/lab_pin.sym} 1480 -540 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {42 kOhm with 0.8 pF plus the unit gates, corner 3 to 4 MHz.
@@ -288,7 +288,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l55 sig_type=std_logic lab=vdd_filtered}
+C {devices/lab_pin.sym} 620 -270 0 1 {name=l55 sig_type=std_logic lab=stp[4:0]}
 C {devices/lab_pin.sym} 620 -210 0 1 {name=l56 sig_type=std_logic lab=gate_p[4:0]}
 C {devices/lab_pin.sym} 580 -240 0 0 {name=l57 sig_type=std_logic lab=en_p_b[4:0]}
 C {devices/lab_pin.sym} 620 -240 0 1 {name=l58 sig_type=std_logic lab=vdd_filtered}
@@ -360,7 +360,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=l71 sig_type=std_logic lab=vdd_filtered}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=l71 sig_type=std_logic lab=stn[4:0]}
 C {devices/lab_pin.sym} 1220 -210 0 1 {name=l72 sig_type=std_logic lab=gate_n[4:0]}
 C {devices/lab_pin.sym} 1180 -240 0 0 {name=l73 sig_type=std_logic lab=en_n_b[4:0]}
 C {devices/lab_pin.sym} 1220 -240 0 1 {name=l74 sig_type=std_logic lab=vdd_filtered}
@@ -397,7 +397,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -270 0 1 {name=l79 sig_type=std_logic lab=vdd_filtered}
+C {devices/lab_pin.sym} 1520 -270 0 1 {name=l79 sig_type=std_logic lab=dstk[4:0]}
 C {devices/lab_pin.sym} 1520 -210 0 1 {name=l80 sig_type=std_logic lab=dump_stack[4:0]}
 C {devices/lab_pin.sym} 1480 -240 0 0 {name=l81 sig_type=std_logic lab=en_p[4:0]}
 C {devices/lab_pin.sym} 1520 -240 0 1 {name=l82 sig_type=std_logic lab=vdd_filtered}
@@ -455,3 +455,189 @@ C {devices/lab_pin.sym} 1820 -160 0 1 {name=l91 sig_type=std_logic lab=gate_d[4:
 C {devices/lab_pin.sym} 1820 -100 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 -130 0 0 {name=l93 sig_type=std_logic lab=en_n[4:0]}
 C {devices/lab_pin.sym} 1820 -130 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MIP3P[4:0]
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l95 sig_type=std_logic lab=stp[4:0]}
+C {devices/lab_pin.sym} 620 70 0 1 {name=l96 sig_type=std_logic lab=vdd_filtered}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l97 sig_type=std_logic lab=sleep_f}
+C {devices/lab_pin.sym} 620 100 0 1 {name=l98 sig_type=std_logic lab=vdd_filtered}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MIP3N[4:0]
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 220 0 1 {name=l99 sig_type=std_logic lab=gate_p[4:0]}
+C {devices/lab_pin.sym} 620 280 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 250 0 0 {name=l101 sig_type=std_logic lab=sleep_f}
+C {devices/lab_pin.sym} 620 250 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=MIN3P[4:0]
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l103 sig_type=std_logic lab=stn[4:0]}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l104 sig_type=std_logic lab=vdd_filtered}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l105 sig_type=std_logic lab=sleep_f}
+C {devices/lab_pin.sym} 1220 100 0 1 {name=l106 sig_type=std_logic lab=vdd_filtered}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MIN3N[4:0]
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 220 0 1 {name=l107 sig_type=std_logic lab=gate_n[4:0]}
+C {devices/lab_pin.sym} 1220 280 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 250 0 0 {name=l109 sig_type=std_logic lab=sleep_f}
+C {devices/lab_pin.sym} 1220 250 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 100 0 0 {name=MDP3[4:0]
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 130 0 1 {name=l111 sig_type=std_logic lab=dstk[4:0]}
+C {devices/lab_pin.sym} 1520 70 0 1 {name=l112 sig_type=std_logic lab=vdd_filtered}
+C {devices/lab_pin.sym} 1480 100 0 0 {name=l113 sig_type=std_logic lab=sleep_f}
+C {devices/lab_pin.sym} 1520 100 0 1 {name=l114 sig_type=std_logic lab=vdd_filtered}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=MDN3[4:0]
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 70 0 1 {name=l115 sig_type=std_logic lab=gate_d[4:0]}
+C {devices/lab_pin.sym} 1820 130 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l117 sig_type=std_logic lab=sleep_f}
+C {devices/lab_pin.sym} 1820 100 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {sleep input of each gate: asleep every steering switch is off, so the units stop with no current drawn from either output} 240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MSLP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 530 0 1 {name=l119 sig_type=std_logic lab=sleep_f}
+C {devices/lab_pin.sym} 320 470 0 1 {name=l120 sig_type=std_logic lab=vdd_filtered}
+C {devices/lab_pin.sym} 280 500 0 0 {name=l121 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 320 500 0 1 {name=l122 sig_type=std_logic lab=vdd_filtered}
+C {sky130_fd_pr/nfet_01v8.sym} 300 650 0 0 {name=MSLN
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 620 0 1 {name=l123 sig_type=std_logic lab=sleep_f}
+C {devices/lab_pin.sym} 320 680 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 650 0 0 {name=l125 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 320 650 0 1 {name=l126 sig_type=std_logic lab=vss}
+T {wake onto the filtered rail} 360 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MHUN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 470 0 1 {name=l127 sig_type=std_logic lab=vbdac}
+C {devices/lab_pin.sym} 1520 530 0 1 {name=l128 sig_type=std_logic lab=vbdach}
+C {devices/lab_pin.sym} 1480 500 0 0 {name=l129 sig_type=std_logic lab=link}
+C {devices/lab_pin.sym} 1520 500 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 650 0 0 {name=MHUP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 680 0 1 {name=l131 sig_type=std_logic lab=vbdac}
+C {devices/lab_pin.sym} 1520 620 0 1 {name=l132 sig_type=std_logic lab=vbdach}
+C {devices/lab_pin.sym} 1480 650 0 0 {name=l133 sig_type=std_logic lab=link_b}
+C {devices/lab_pin.sym} 1520 650 0 1 {name=l134 sig_type=std_logic lab=vdd}
+T {unit gate hold: while link is low the units' gate charge stays on unit_gate and returns at the wake} 1560 490 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 40 -690 0 0 {name=p8 lab=wake}
+C {devices/ipin.sym} 40 -660 0 0 {name=p9 lab=link}
+C {devices/ipin.sym} 40 -630 0 0 {name=p10 lab=link_b}
