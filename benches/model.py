@@ -186,7 +186,7 @@ cloadn outn 0 150f
 ioutput gn gp dc 0
 iinput 0 xcore.a dc 0
 * one correction device at its levels, and one with its gate raised by a small offset
-ecmfb probe_gate 0 xcore.cmfb 0 1
+ecmfb probe_gate 0 {gate} 0 1
 vshift probe_shifted probe_gate dc {shift}
 edrain probe_drain 0 gn 0 1
 xprobe probe_drain probe_gate vdd vdd {device}
@@ -229,7 +229,7 @@ write dac_minus.raw i(vinjp) i(vinjn)
 """
 
 
-def supply_runs():
+def supply_runs(gate):
     lines = []
     probe = "@m.{0}.msky130_fd_pr__pfet_01v8_lvt"
     for point, codes in SUPPLY_POINT_CODES.items():
@@ -242,7 +242,8 @@ def supply_runs():
                       f"write supply_{point}_{run}_op.raw v(gp) v(gn) v(xcore.a) v(xcore.b) probe_id probe_gm "
                       "probe_shifted_id probe_shifted_gm",
                       f"ac {SUPPLY_SWEEP}",
-                      f"write supply_{point}_{run}.raw v(pad_in) v(xcore.a) v(xcore.vload) v(gp) v(gn) v(xcore.cmfb) "
+                      f"let correction_gate = v({gate})",
+                      f"write supply_{point}_{run}.raw v(pad_in) v(xcore.a) v(xcore.vload) v(gp) v(gn) correction_gate "
                       "v(outp) v(outn)"]
         lines.append("alter iinput dc=0")
     return "".join(line + "\n" for line in lines)
@@ -387,12 +388,21 @@ def correction_device(netlist):
     raise BenchError(f"gain_stage has no correction device {CORRECTION_DEVICES[0]}")
 
 
+def correction_gate(netlist):
+    """The correction devices' gate net: its flat name in an extracted core, else its schematic path."""
+    flat = "xgain_cmg"
+    if any(flat in line.split() for line in netlist.lower().splitlines() if not line.startswith("*")):
+        return f"xcore.{flat}"
+    return "xcore.xgain.cmg"
+
+
 def supply_model(folder, core_op):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     names = [f"supply_{point}_{run}{kind}.raw" for point in SUPPLY_POINT_CODES for run in SUPPLY_RUN_OFFSETS
              for kind in ("_op", "")]
+    gate = correction_gate(netlist)
     simulate(folder, deck(folder, "supply", SUPPLY.format(shift=PROBE_SHIFT, device=correction_device(netlist),
-                                                         runs=supply_runs())), names)
+                                                         gate=gate, runs=supply_runs(gate))), names)
     runs = {point: {run: (model.read_raw(folder / f"supply_{point}_{run}_op.raw"),
                           model.read_raw(folder / f"supply_{point}_{run}.raw")) for run in SUPPLY_RUN_OFFSETS}
             for point in SUPPLY_POINT_CODES}

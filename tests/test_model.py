@@ -579,7 +579,7 @@ def ac_run(output, **more):
 def supply_block_runs():
     probe = dict(probe_id=-6e-6, probe_gm=1e-4, probe_shifted_id=-5.9e-6, probe_shifted_gm=0.98e-4)
     base = {"v(pad_in)": 0.005, "v(xcore.a)": 0.3, "v(xcore.vload)": 0.4, "v(gp)": 0.9, "v(gn)": 0.8,
-            "v(xcore.cmfb)": 1.3}
+            "v(correction_gate)": 1.3}
     runs = {}
     for name, level in (("zero", 0.0), ("plus", -0.075), ("minus", 0.075)):
         output = 0.05 + SUPPLY_K * level
@@ -639,7 +639,7 @@ def test_garbled_supply_runs(garble):
 @pytest.mark.parametrize("remove, message", [
     (lambda runs, dac: runs["plus"].pop("input_minus"), "input_minus"),
     (lambda runs, dac: runs.pop("minus"), "minus point"),
-    (lambda runs, dac: runs["zero"]["base"][1].pop("v(xcore.cmfb)"), "v\\(xcore.cmfb\\)"),
+    (lambda runs, dac: runs["zero"]["base"][1].pop("v(correction_gate)"), "v\\(correction_gate\\)"),
     (lambda runs, dac: runs["zero"]["base"][0].pop("probe_gm"), "probe_gm"),
     (lambda runs, dac: dac.pop("plus"), "DAC"),
     (lambda runs, dac: dac["minus"][1].pop("i(vinjn)"), "i\\(vinjn\\)"),

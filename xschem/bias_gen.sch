@@ -675,9 +675,28 @@ T {MIM 20u x 20u, about 0.8 pF: holds vclamp while the clamps conduct} 3560 390 
 C {devices/lab_pin.sym} 3500 370 0 1 {name=l173 sig_type=std_logic lab=vclamp}
 C {devices/lab_pin.sym} 3500 430 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {devices/opin.sym} 40 -460 0 0 {name=p9 lab=vclamp}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=SP5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=SP5
+W=4
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 1170 0 1 {name=l175 sig_type=std_logic lab=p5d}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=l176 sig_type=std_logic lab=vbtaili}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l177 sig_type=std_logic lab=wake_b}
+C {devices/lab_pin.sym} 320 1200 0 1 {name=l178 sig_type=std_logic lab=vdd}
+T {lvt W 4u L 0.35u: cuts MP5 asleep; a gate at wake_b, on vss while awake, keeps supply ripple off vbtaili} 360 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1200 0 0 {name=SP6
 W=2
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -686,32 +705,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 1170 0 1 {name=l175 sig_type=std_logic lab=vbtaili}
-C {devices/lab_pin.sym} 320 1230 0 1 {name=l176 sig_type=std_logic lab=p5d}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=l177 sig_type=std_logic lab=wake}
-C {devices/lab_pin.sym} 320 1200 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {cuts MP5 asleep} 360 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1200 0 0 {name=SP6
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 660 1170 0 1 {name=l179 sig_type=std_logic lab=vbsfi}
-C {devices/lab_pin.sym} 660 1230 0 1 {name=l180 sig_type=std_logic lab=p6d}
-C {devices/lab_pin.sym} 620 1200 0 0 {name=l181 sig_type=std_logic lab=wake}
-C {devices/lab_pin.sym} 660 1200 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 660 1170 0 1 {name=l179 sig_type=std_logic lab=p6d}
+C {devices/lab_pin.sym} 660 1230 0 1 {name=l180 sig_type=std_logic lab=vbsfi}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l181 sig_type=std_logic lab=wake_b}
+C {devices/lab_pin.sym} 660 1200 0 1 {name=l182 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 980 1200 0 0 {name=SPG
 W=2
 L=0.15

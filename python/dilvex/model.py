@@ -716,7 +716,7 @@ def follower_parameters(gain_run, output_run, low_frequency, mid_frequency):
 SUPPLY_POINTS = {0: "zero", 15: "plus", -15: "minus"}
 # each run's op and ac vectors beyond the common ones
 SUPPLY_RUNS = {"base": (["probe_id", "probe_gm", "probe_shifted_id", "probe_shifted_gm"],
-                        ["v(pad_in)", "v(xcore.a)", "v(xcore.vload)", "v(gp)", "v(gn)", "v(xcore.cmfb)"]),
+                        ["v(pad_in)", "v(xcore.a)", "v(xcore.vload)", "v(gp)", "v(gn)", "v(correction_gate)"]),
                "output_plus": ([], []), "output_minus": ([], []), "input_plus": ([], []), "input_minus": ([], [])}
 SUPPLY_OP = ["v(gp)", "v(gn)", "v(xcore.a)", "v(xcore.b)"]
 SUPPLY_AC = ["frequency", "v(outp)", "v(outn)"]
@@ -794,7 +794,7 @@ def supply_parameters(runs, dac, shift, count):
             output_imbalance=output_imbalance,
             input_imbalance=(input_ripple - output_imbalance * followed) / inputs,
             drain=1 - (base["v(gp)"] + base["v(gn)"]) / 2,
-            correction=1 - base["v(xcore.cmfb)"],
+            correction=1 - base["v(correction_gate)"],
             correction_current=current,
             correction_slope=(value(op, "probe_shifted_gm") - value(op, "probe_gm")) / shift * count)
     if not points[15].imbalance < 0 < points[-15].imbalance:
