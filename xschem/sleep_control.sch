@@ -87,7 +87,7 @@ mult=1
 C {devices/lab_pin.sym} 600 -570 0 1 {name=l17 sig_type=std_logic lab=d1a}
 C {devices/lab_pin.sym} 600 -630 0 1 {name=l18 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {W 0.35u L 10u: 18k into the MOS capacitor, about 1 ns} 630 -610 0 0 0.2 0.2 {}
+T {W 0.35u L 10u: about 1.5 ns with MCD1} 630 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MCD1
 W=2
 L=2
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 980 -300 0 0 {name=l38 sig_type=std_logic lab=d1b}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 600 -100 0 0 {name=RD2
 W=0.35
-L=40
+L=80
 model=res_high_po_0p35
 spiceprefix=X
 mult=1
@@ -189,7 +189,7 @@ mult=1
 C {devices/lab_pin.sym} 600 -70 0 1 {name=l40 sig_type=std_logic lab=d2a}
 C {devices/lab_pin.sym} 600 -130 0 1 {name=l41 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {W 0.35u L 40u: 70k, about 5 ns with MCD2} 630 -110 0 0 0.2 0.2 {}
+T {W 0.35u L 80u: about 6 ns with MCD2, so the lines rejoin after every branch has restarted} 630 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MCD2
 W=4
 L=4
@@ -314,7 +314,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -420 0 1 {name=l67 sig_type=std_logic lab=wake_b}
+C {devices/lab_pin.sym} 1420 -420 0 1 {name=l67 sig_type=std_logic lab=nw}
 C {devices/lab_pin.sym} 1420 -480 0 1 {name=l68 sig_type=std_logic lab=nwx}
 C {devices/lab_pin.sym} 1380 -450 0 0 {name=l69 sig_type=std_logic lab=en_d1}
 C {devices/lab_pin.sym} 1420 -450 0 1 {name=l70 sig_type=std_logic lab=vdd}
@@ -332,7 +332,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -330 0 1 {name=l71 sig_type=std_logic lab=wake_b}
+C {devices/lab_pin.sym} 1420 -330 0 1 {name=l71 sig_type=std_logic lab=nw}
 C {devices/lab_pin.sym} 1420 -270 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l73 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l74 sig_type=std_logic lab=vss}
@@ -350,12 +350,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -330 0 1 {name=l75 sig_type=std_logic lab=wake_b}
+C {devices/lab_pin.sym} 1620 -330 0 1 {name=l75 sig_type=std_logic lab=nw}
 C {devices/lab_pin.sym} 1620 -270 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 -300 0 0 {name=l77 sig_type=std_logic lab=en_d1}
 C {devices/lab_pin.sym} 1620 -300 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=MI7P
-W=2
+W=8
 L=0.15
 nf=1
 mult=1
@@ -370,10 +370,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l79 sig_type=std_logic lab=wake}
 C {devices/lab_pin.sym} 1820 -630 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=l81 sig_type=std_logic lab=wake_b}
+C {devices/lab_pin.sym} 1780 -600 0 0 {name=l81 sig_type=std_logic lab=nw}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -500 0 0 {name=MI7N
-W=1
+W=4
 L=0.15
 nf=1
 mult=1
@@ -388,7 +388,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1820 -530 0 1 {name=l83 sig_type=std_logic lab=wake}
 C {devices/lab_pin.sym} 1820 -470 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1780 -500 0 0 {name=l85 sig_type=std_logic lab=wake_b}
+C {devices/lab_pin.sym} 1780 -500 0 0 {name=l85 sig_type=std_logic lab=nw}
 C {devices/lab_pin.sym} 1820 -500 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=ML1
 W=0.84
@@ -506,3 +506,41 @@ C {devices/opin.sym} 40 -610 0 0 {name=p4 lab=wake}
 C {devices/opin.sym} 40 -580 0 0 {name=p5 lab=wake_b}
 C {devices/opin.sym} 40 -550 0 0 {name=p6 lab=link}
 C {devices/opin.sym} 40 -520 0 0 {name=p7 lab=link_b}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -600 0 0 {name=MI9P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -570 0 1 {name=l111 sig_type=std_logic lab=wake_b}
+C {devices/lab_pin.sym} 2120 -630 0 1 {name=l112 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2080 -600 0 0 {name=l113 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 2120 -600 0 1 {name=l114 sig_type=std_logic lab=vdd}
+T {wake_b for the pfet cuts in bias_gen} 2160 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -500 0 0 {name=MI9N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -530 0 1 {name=l115 sig_type=std_logic lab=wake_b}
+C {devices/lab_pin.sym} 2120 -470 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 -500 0 0 {name=l117 sig_type=std_logic lab=wake}
+C {devices/lab_pin.sym} 2120 -500 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {W 8u / 4u: wake drives about 0.7 pF of switch gates} 1860 -620 0 0 0.2 0.2 {}
