@@ -90,6 +90,7 @@ proc draw_input_stages {} {
     set yrb 25.545; set yrt 43.855
     set ylb 57.47; set ylt 79.23
     set ycg 94.05; set yesd 11.5
+    set ysw 16.9
     set xpad 46.0; set ytop 100.08
     set ycf 69.5
     # R_L end contacts: a, mid above the gap, mid below it
@@ -125,6 +126,9 @@ proc draw_input_stages {} {
         in_place in_cf1_$top $oi [expr {$s * 19.8}] $ycf nfet_01v8 w 8 l 10 nf 4 guard 0 topc 1 botc 0
         in_place in_cf2_$top $oo [expr {$s * 29.37}] $ycf nfet_01v8 w 8 l 10 nf 4 guard 0 topc 1 botc 0
         in_place in_rf_$top $o [expr {$s * 65.5}] 51.29 res_high_po_5p73 l 2.24 guard 0
+        # sleep switches below the vss rail: sink, clamp
+        in_place in_msw_$top $o [expr {$s * 9.5}] $ysw nfet_01v8 w 5 l 0.15 nf 8 guard 0
+        in_place in_mcsw_$top $o [expr {$s * 16.0}] $ysw nfet_01v8 w 5 l 0.15 nf 8 guard 0
     }
     # plate edges on the left and below stay where the pad_rep and vpd wiring meets them
     in_place in_crep 0 54.55 [expr {$yesd - 0.15}] cap_mim_m3_1 w 11.8 l 11.8
@@ -154,8 +158,8 @@ proc draw_input_stages {} {
             in_mrect $s metal1 56.035 [expr {$y + 1.19}] 69.1 [expr {$y + 1.64}]
             in_mrect $s metal1 56.035 [expr {$y - 1.64}] 69.1 [expr {$y - 1.19}]
         }
-        # degeneration: outer ends and dummies to the ring
-        foreach u1 {33.35 36.11 66.35} {
+        # degeneration dummies to the ring
+        foreach u1 {36.11 66.35} {
             in_mrect $s metal1 $u1 46.6 [expr {$u1 + 1.95}] 47.4
             in_mrect $s metal1 $u1 22.0 [expr {$u1 + 1.95}] 22.8
         }
@@ -212,7 +216,6 @@ proc draw_input_stages {} {
         in_mrect $s metal2 22.51 9.1 34.0 11.3
         in_mrect $s metal2 32.6 9.1 34.0 12.0
         in_mrect $s metal2 22.03 11.7 29.97 13.9
-        in_mrect $s metal2 25.0 13.7 27.0 20.75
         in_fingers $s 26.0 0.48 17 9.2 11.8 2.0
         in_mrect $s metal1 21.55 14.205 29.3 14.435
         in_mrect $s metal1 21.55 8.565 29.78 8.795
@@ -222,6 +225,24 @@ proc draw_input_stages {} {
         in_mrect $s metal1 27.0 7.3 30.0 8.285
         in_mrect $s via1 27.1 7.4 29.9 7.9
         in_mrect $s metal2 27.0 1.5 30.0 8.0
+        # sleep switches: vss on the upper half of the fingers, sbot and csw on the lower
+        foreach u {9.5 16.0} {
+            in_fingers $s $u 0.48 9 [expr {$ysw - 2.2}] [expr {$ysw + 0.7}] 1.5
+            in_mrect $s metal2 [expr {$u - 2.2}] [expr {$ysw - 2.35}] [expr {$u + 2.2}] [expr {$ysw - 0.55}]
+            in_mrect $s metal2 [expr {$u - 2.2}] [expr {$ysw + 0.55}] [expr {$u + 2.2}] 20.75
+        }
+        # csw over to the clamp drains, wide for an overload
+        in_mrect $s metal2 18.2 [expr {$ysw - 2.35}] 23.5 [expr {$ysw - 0.55}]
+        in_mrect $s metal2 22.03 13.7 23.5 [expr {$ysw - 0.55}]
+        # gates: contacts alternate ends, so bars at both ends joined beside each device
+        in_mrect $s metal1 6.2 [expr {$ysw - 2.89}] 18.45 [expr {$ysw - 2.66}]
+        in_mrect $s metal1 7.4 [expr {$ysw + 2.66}] 18.45 [expr {$ysw + 2.89}]
+        foreach u {11.75 18.2} {
+            in_mrect $s metal1 $u [expr {$ysw - 2.89}] [expr {$u + 0.25}] [expr {$ysw + 2.89}]
+        }
+        # wake down beside the axis
+        in_mrect $s metal3 6.3 [expr {$ysw - 3.035}] 6.7 $ytop
+        in_stack [expr {$s * 6.5}] [expr {$ysw - 2.775}] 1 3
         # vdd rails joined at the outer ends
         in_mrect $s metal3 70.0 1.5 71.0 54.43
         in_stack [expr {$s * 70.5}] 2.75 2 3 0.6 0.6
@@ -241,6 +262,22 @@ proc draw_input_stages {} {
         in_stack [expr {$s * 3.0}] $ymt 1 3
         in_cross [expr {$s * 3.0}] $ymt $tmid [expr {$n * 4.5}] $ymb
         in_stack [expr {$n * 4.5}] $ymb 1 3
+    }
+
+    # sbot: the top row's R_S end on side s and the bottom row's on the other side, across on metal4,
+    # down to the switch on side s
+    foreach s {-1 1} yh {35.7 33.7} {
+        set n [expr {-$s}]
+        in_stack [expr {$s * 33.8}] 44.3 1 3 0.48 1.0
+        in_rect metal3 [expr {$s * 33.5}] [expr {$yh - 0.5}] [expr {$s * 34.1}] 44.86
+        in_stack [expr {$n * 34.85}] 25.0 1 3 0.48 1.0
+        in_rect metal3 [expr {$n * 34.55}] 24.44 [expr {$n * 35.15}] [expr {$yh + 0.5}]
+        in_rect metal4 [expr {$s * 34.1}] [expr {$yh - 0.5}] [expr {$n * 35.15}] [expr {$yh + 0.5}]
+        foreach u [list [expr {$s * 33.8}] [expr {$n * 34.85}] [expr {$s * 9.5}]] {
+            in_stack $u $yh 3 4 0.48 0.88
+        }
+        in_rect metal3 [expr {$s * 9.2}] [expr {$ysw - 2.01}] [expr {$s * 9.8}] [expr {$yh + 0.5}]
+        in_stack [expr {$s * 9.5}] [expr {$ysw - 1.45}] 2 3 0.48 1.0
     }
 
     # bias lines along the axis
@@ -271,6 +308,7 @@ proc draw_input_stages {} {
     in_pin vbsink metal3 -0.5 [expr {$ytop - 1}] 0.5 $ytop
     in_pin vbcg metal4 -0.5 [expr {$ytop - 1}] 0.5 $ytop
     in_pin vclamp metal5 -0.8 [expr {$ytop - 1}] 0.8 $ytop
+    in_pin wake metal3 -6.7 [expr {$ytop - 1}] -6.3 $ytop
     in_pin vdd metal2 -$half 1.5 [expr {2 - $half}] 4.0
     in_pin vss metal2 -$half 20.75 [expr {2 - $half}] 23.25
 }
@@ -302,6 +340,7 @@ namespace eval gain {
     proc square {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
     proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
     proc via2 {x y} { square m2 $x $y 0.19; square m3 $x $y 0.19; square via2 $x $y 0.14 }
+    proc via3 {x y} { square m3 $x $y 0.26; square m4 $x $y 0.26; square via3 $x $y 0.2 }
 
     # one kit device, generated once for each size and placed by its origin
     proc device {name type x y orient params} {
@@ -347,6 +386,17 @@ namespace eval gain {
         via1 0 [expr {$y - $d}]
         hwire m1 0 $e [expr {$y - $d}]
         vwire m1 $e [expr {$y - $d}] $y
+    }
+
+    # via1 strips on the source and drain fingers of a device at x0, pitch 0.48: odd ones from y_odd,
+    # even ones from y_even, each h long
+    proc fingers {x0 count y_odd y_even h} {
+        for {set j 0} {$j < $count} {incr j} {
+            set x [expr {$x0 + ($j - ($count - 1) / 2.0) * 0.48}]
+            set y1 [expr {$j % 2 ? $y_odd : $y_even}]
+            rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y1 + $h + 0.06}]
+            rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y1 + $h}]
+        }
     }
 
     proc pin {name layer x1 y1 x2 y2 index} {
@@ -418,21 +468,41 @@ namespace eval gain {
         rect m2 -18.22 26.35 18.22 26.85
         for {set k 0} {$k <= 30} {incr k} {
             set x [expr {-19.35 + 1.29 * $k}]
-            if {$k % 2} {
-                via1 $x 26.6
-            } else {
-                rect m1 [expr {$x - 0.115}] 29.6 [expr {$x + 0.115}] 30.4
-            }
+            via1 $x [expr {$k % 2 ? 26.6 : 28.75}]
         }
         foreach x {-1.6 1.6} { via2 $x 26.6 }
         ring psc -20.3 24.5 20.3 30.4
         # vss rail on the top edge of the tail ring
-        rect m2 -21 29.4 21 31.4
+        rect m2 -27 29.4 27 31.4
         for {set k 1} {$k < 30} {incr k 4} { via1 [expr {-19.35 + 1.29 * $k}] 30.4 }
+
+        # tail switch in halves beside the tail ring: tsw out under the rail, vss up into it
+        rect m2 -21.3 28.45 21.3 29.05
+        foreach {name x orient} {g_mtsw1 -24.0 0  g_mtsw2 24.0 h} {
+            device $name nfet_01v8 $x 26.5 $orient {w 5 l 0.15 nf 6 guard 0}
+            fingers $x 7 24.3 27.2 1.5
+            rect m2 [expr {$x - 1.75}] 27.05 [expr {$x + 1.75}] 31.4
+            # gates: contacts alternate ends, bars at both joined on the outer side
+            foreach y {23.61 29.16} { rect m1 [expr {$x - 2.2}] $y [expr {$x + 2.2}] [expr {$y + 0.23}] }
+        }
+        pair m2 -21.3 24.15 -20.7 29.05
+        pair m2 -25.75 24.15 -20.7 25.95
+        pair m1 -26.2 23.61 -25.95 29.39
+        # wake under the tail, from both wake lines
+        rect m2 -26.3 23.55 26.3 23.9
+        foreach x {-26.075 26.075} { via1 $x 23.725 }
+        foreach x {-6.5 6.5} { via2 $x 23.725 }
 
         # error amplifier: tail on the axis, pair in one row cm vcmref cm vcmref
         device g_met nfet_01v8 0 33.555 0 {w 4 l 1 nf 1 guard 0 topc 1 botc 0}
-        rect m1 -0.76 30.4 -0.53 31.4
+        # error tail switch left of it: esw to the error tail's source, vss to the ring, wake on metal2
+        device g_mesw nfet_01v8 -2.6 32.9 0 {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}
+        rect m1 -2.495 31.9 -0.53 32.2
+        rect m1 -2.935 30.4 -2.705 31.8
+        rect m1 -4.36 33.905 -2.455 34.135
+        via1 -4.2 34.02
+        hwire m2 -6.5 -4.2 34.02
+        via2 -6.5 34.02
         rect m1 0.53 31.65 1.76 31.95
         via1 1.6 31.8
         via2 1.6 31.8
@@ -457,10 +527,12 @@ namespace eval gain {
         }
         hwire m1 -4.06 1.35 36.5
         via1 -3.9 36.5
-        hwire m2 -9.79 -3.74 36.5
-        via2 -9.6 36.5
-        hwire m2 -1.395 9.79 37.2
-        via2 9.6 37.2
+        hwire m2 -4.6 -3.74 36.5
+        hwire m2 -1.395 4.6 37.2
+        # dio and cmfb up on metal4 away from gn and gp: cmfb carries the most supply ripple in the core
+        foreach {x y} {-4.4 36.5  4.4 37.2  -4.4 57.5  4.4 57.5} { via2 $x $y; via3 $x $y }
+        rect m4 -4.6 36.5 -4.2 57.5
+        rect m4 4.2 37.2 4.6 57.5
         # gates: cm on metal1, vcmref on metal2
         foreach x {-2.32 0.84} { vwire m1 $x 39.86 40.6 }
         foreach x {-0.84 2.32} {
@@ -509,9 +581,8 @@ namespace eval gain {
         pair m1 -2.96 55.6 -2.73 56.5
         foreach x {-1.555 1.555} { via1 $x 57.5 }
         pair m2 -9.79 57.35 -1.395 57.65
-        foreach x {-9.6 9.6} { via2 $x 57.5 }
-        rect m3 -9.8 36.5 -9.4 57.5
-        rect m3 9.4 37.2 9.8 76.035
+        # cmg to the correction gates on both sides
+        pair m3 -9.8 58.0 -9.4 76.035
         set correction {w 12 l 1 nf 4 guard 0 topc 1 botc 0}
         set correction_dummy {w 12 l 1 nf 1 guard 0 topc 0 botc 1}
         foreach {name dx y orient} {g_mcn1 -1 82.89 v  g_mcp1 1 82.89 180  g_mcp2 -1 69.18 0  g_mcn2 1 69.18 h} {
@@ -524,7 +595,7 @@ namespace eval gain {
         pair m1 -8.85 62.565 -7.7 62.865
         pair m1 -7.7 88.97 -6.18 89.505
         pair m1 -8.85 89.205 -7.7 89.505
-        # gates: all cmfb, fed from both sides so that gn and gp see the same wiring
+        # gates: all cmg, fed from both sides so that gn and gp see the same wiring
         pair m1 -5.44 75.205 -0.61 75.435
         pair m1 -5.44 76.635 -0.61 76.865
         rect m1 -0.61 75.205 0.61 75.435
@@ -533,7 +604,6 @@ namespace eval gain {
         pair m2 -9.79 75.885 -7.34 76.185
         foreach x {-7.5 7.5} { via1 $x 76.035 }
         foreach x {-9.6 9.6} { via2 $x 76.035 }
-        rect m3 -9.8 58.0 -9.4 76.035
         # vdd straps
         foreach y {66.0 86.0} {
             rect m2 -9.06 [expr {$y - 0.25}] 9.06 [expr {$y + 0.25}]
@@ -553,6 +623,38 @@ namespace eval gain {
         pair m2 -10.69 89.42 -2.865 89.72
         foreach x {-10.5 10.5} { via2 $x 62.0; via2 $x 89.57 }
 
+        # cmg hold: pfet in the well beside the mirror load, nfet outside it in a ring of its own;
+        # what crosses under gp is mirrored under gn (a cmfb stub, cmg, link, an empty ring)
+        device g_mhp pfet_01v8 5.2 59.6 0 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
+        device g_mhn nfet_01v8 14.6 59.6 0 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
+        foreach x {5.2 14.6} {
+            rect m1 [expr {$x - 0.335}] 57.34 [expr {$x - 0.105}] 59.3
+            via1 [expr {$x - 0.22}] 57.5
+            rect m1 [expr {$x + 0.105}] 58.54 [expr {$x + 0.335}] 59.3
+            via1 [expr {$x + 0.22}] 58.7
+        }
+        hwire m2 9.6 14.6 57.5
+        hwire m2 -14.6 4.4 56.75
+        via2 4.4 56.75
+        rect m3 4.14 56.49 4.66 57.76
+        hwire m2 5.42 14.82 58.7
+        hwire m2 -14.82 -9.6 58.7
+        foreach x {-9.6 9.6} { via2 $x 58.7 }
+        ring psc 13.6 56.9 16.1 60.6
+        ring psc -16.1 56.9 -13.6 60.6
+        foreach x {-16.1 16.1} { via1 $x 58.0 }
+        pair m2 15.95 31.4 16.25 58.16
+        # link and link_b down next to the axis, away from gn and gp
+        rect m1 5.055 59.815 7.66 60.045
+        rect m1 7.34 59.815 7.66 60.71
+        via1 7.5 60.55
+        hwire m2 2.0 7.5 60.55
+        via2 2.0 60.55
+        rect m1 14.455 59.815 15.46 60.045
+        via1 15.3 59.93
+        hwire m2 -15.3 15.3 59.93
+        via2 -2.0 59.93
+
         # vdd rail on the top edge of the ring
         rect m2 -21 90.0 21 92.0
         for {set x -8.0} {$x <= 8.0} {set x [expr {$x + 2.0}]} { via1 $x 90.4 }
@@ -571,6 +673,11 @@ namespace eval gain {
         pin vbcg m4 -0.5 0 0.5 93.5 9
         pin vbsink m3 -0.5 0 0.5 93.5 10
         pin vclamp m5 -0.8 0 0.8 93.5 11
+        rect m3 6.3 0 6.7 93.5
+        pin wake m3 -6.7 0 -6.3 93.5 12
+        pin link m3 -2.2 59.74 -1.8 93.5 13
+        pin link_b m3 1.8 60.36 2.2 93.5 14
+
         foreach y {25.325 35.675} { via1 -3.3 $y; via2 -3.3 $y }
     }
 }
@@ -583,9 +690,11 @@ proc top_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc top_pin {name layer x1 y1 x2 y2} {
+# a port when given its place in the schematic's port order, a plain label otherwise
+proc top_pin {name layer x1 y1 x2 y2 {index 0}} {
     top_rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
+    if {$index} { port make $index }
 }
 
 proc via_stack {x y lo hi} {
@@ -615,6 +724,7 @@ foreach x {-5.0 5.0} { top_rect metal2 [expr {$x - 0.5}] 99.08 [expr {$x + 0.5}]
 top_rect metal3 -0.5 99.08 0.5 [expr {$y0 + 1.0}]
 top_rect metal4 -0.5 99.08 0.5 [expr {$y0 + 1.0}]
 top_rect metal5 -0.8 99.08 0.8 [expr {$y0 + 1.0}]
+foreach x {-6.5 6.5} { top_rect metal3 [expr {$x - 0.2}] 99.08 [expr {$x + 0.2}] [expr {$y0 + 1.0}] }
 
 # supply rails of the gain stage out to the core's edges, joined to the input stages' rails
 foreach {y1 y2} [list [expr {$y0 + 29.4}] [expr {$y0 + 31.4}] [expr {$y0 + 90.0}] [expr {$y0 + 92.0}]] {
@@ -627,23 +737,36 @@ foreach s {-1 1} {
     foreach y [list 21.4 22.6 [expr {$y0 + 30.0}] [expr {$y0 + 30.8}]] { via_stack [expr {$s * 73.0}] $y 2 3 }
 }
 
-# ports
-top_pin pad_in metal3 -46.5 0 -45.5 1.0
-top_pin pad_rep metal3 45.5 0 46.5 1.0
-top_pin vpd metal3 54.2 0 55.2 1.0
-top_pin vdd metal2 -74.0 [expr {$y0 + 90.0}] -72.0 [expr {$y0 + 92.0}]
-top_pin vss metal2 -74.0 [expr {$y0 + 29.4}] -72.0 [expr {$y0 + 31.4}]
-top_pin gn metal2 -11.0 [expr {$top - 1.0}] -10.0 $top
-top_pin gp metal2 10.0 [expr {$top - 1.0}] 11.0 $top
-top_pin vbtail metal3 -3.6 [expr {$top - 1.0}] -3.0 $top
-top_pin vcmref metal3 3.0 [expr {$top - 1.0}] 3.6 $top
-top_pin vbcg metal4 -0.5 [expr {$top - 1.0}] 0.5 $top
-top_pin vbsink metal3 -0.5 [expr {$top - 1.0}] 0.5 $top
-top_pin vclamp metal5 -0.8 [expr {$top - 1.0}] 0.8 $top
+# ports in the schematic's order; a and b are probe labels
+top_pin vdd metal2 -74.0 [expr {$y0 + 90.0}] -72.0 [expr {$y0 + 92.0}] 1
+top_pin vss metal2 -74.0 [expr {$y0 + 29.4}] -72.0 [expr {$y0 + 31.4}] 2
+top_pin pad_in metal3 -46.5 0 -45.5 1.0 3
+top_pin pad_rep metal3 45.5 0 46.5 1.0 4
+top_pin vpd metal3 54.2 0 55.2 1.0 5
+top_pin gp metal2 10.0 [expr {$top - 1.0}] 11.0 $top 6
+top_pin gn metal2 -11.0 [expr {$top - 1.0}] -10.0 $top 7
+top_pin vbcg metal4 -0.5 [expr {$top - 1.0}] 0.5 $top 8
+top_pin vbsink metal3 -0.5 [expr {$top - 1.0}] 0.5 $top 9
+top_pin vbtail metal3 -3.6 [expr {$top - 1.0}] -3.0 $top 10
+top_pin vcmref metal3 3.0 [expr {$top - 1.0}] 3.6 $top 11
+top_pin vclamp metal5 -0.8 [expr {$top - 1.0}] 0.8 $top 12
+top_pin wake metal3 -6.7 [expr {$top - 1.0}] -6.3 $top 13
+top_pin link metal3 -2.2 [expr {$top - 1.0}] -1.8 $top 14
+top_pin link_b metal3 1.8 [expr {$top - 1.0}] 2.2 $top 15
 top_pin a metal2 -5.5 100.08 -4.5 101.08
 top_pin b metal2 4.5 100.08 5.5 101.08
+
+# switch nets, labelled with the flat names of the schematic's nets
+top_pin xsig_sbot metal4 -20.5 35.2 -19.5 36.2
+top_pin xrep_sbot metal4 19.5 33.2 20.5 34.2
+top_pin xsig_csw metal2 -21.0 14.55 -20.0 16.35
+top_pin xrep_csw metal2 20.0 14.55 21.0 16.35
+top_pin xgain_tsw metal2 -10.0 [expr {$y0 + 28.45}] -9.0 [expr {$y0 + 29.05}]
+top_pin xgain_esw metal1 -2.0 [expr {$y0 + 31.9}] -1.0 [expr {$y0 + 32.2}]
+top_pin xgain_cmg metal3 9.4 [expr {$y0 + 65.0}] 9.8 [expr {$y0 + 66.0}]
 
 select top cell
 writeall force
 gds write frontend_core
+lef write frontend_core -hide
 quit -noprompt
