@@ -26,14 +26,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/frontend_core.mag
 
-build/layout/frontend_core.mag build/layout/frontend_core.gds &: layout/frontend_core.tcl
+build/layout/frontend_core.mag build/layout/frontend_core.gds build/layout/frontend_core.lef &: layout/frontend_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/frontend_core.tcl < /dev/null > frontend_core.log 2>&1
 	@test -s build/layout/frontend_core.mag || (echo "magic drew no frontend_core, see build/layout/frontend_core.log"; exit 1)
 
-stimuli: build/stim/eye.inc build/stim/overload.inc
+STIMULI := $(addprefix build/stim/,eye.inc link.inc overload.inc wake.inc burst.inc sleep.inc)
 
-build/stim/eye.inc build/stim/link.inc build/stim/overload.inc &: benches/stimuli.py python/dilvex/prbs.py python/dilvex/overload.py
+stimuli: $(STIMULI)
+
+$(STIMULI) &: benches/stimuli.py python/dilvex/prbs.py python/dilvex/overload.py
 	python3 benches/stimuli.py build/stim
 
 clean:
@@ -74,12 +76,14 @@ CROSSING_BENCHES := oppoint ac noise cmfb startup dac range refloop overload
 crossings: all
 	signoff sim signoff/crossings/dilvex_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/crossings
 
-# supply rejection and trim at ss and ff on 60 samples of a draw that CI does not use, outside CI
+# supply rejection and trim on 60 samples, start-up on 20, at ss and ff, of a draw that CI does not use,
+# outside CI
 YIELD_SEED := 7
 
 .PHONY: yield
 yield: all
 	signoff sim signoff/dilvex.toml psrr trim --corner ss,ff --samples 60 --seed $(YIELD_SEED) --out build/yield
+	signoff sim signoff/dilvex.toml startup --corner ss,ff --samples 20 --seed $(YIELD_SEED) --out build/yield_startup
 
 # supply ripple by node, nominal, at the three corners, outside CI
 .PHONY: supply-paths
@@ -104,3 +108,12 @@ flow:
 	rm -rf build/flow && mkdir -p build/flow
 	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk > flow.log 2>&1 \
 		|| (tail -n 40 flow.log; echo "the flow failed, see build/flow/flow.log"; exit 1)
+
+# shortest delay from enable rising to the first data bit with no bit error, outside CI;
+# JOBS limits the cores, for example make wake-search JOBS=2
+WAKE_DELAYS := 0.5e-9,1e-9,2e-9,4e-9,6e-9,8e-9,10e-9,12e-9,15e-9,20e-9
+
+.PHONY: wake-search
+wake-search: all
+	signoff sim signoff/dilvex.toml wake --corner tt,ss,ff --at wake_delay=$(WAKE_DELAYS) $(if $(JOBS),-j $(JOBS)) --out build/wake_search
+	PYTHONPATH=python python3 -m dilvex.wake_search build/wake_search/spec/values.csv

@@ -2,17 +2,30 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from dilvex.burst import column, read_table  # noqa: E402
 from dilvex.trim import trim_offset  # noqa: E402
+from dilvex.wake import enable_edges  # noqa: E402
 from session import Session, SessionError  # noqa: E402
 
 TRIM_SUPPLY = 1.8
 TRIM_TEMP = 27
 TRIM_TOLERANCE_MV = 3.0
 BIAS_WINDOW = (0.8, 1.25)
+
+# a sleep from the trimmed operating point, the offset read 20 ns after enable rises
+SLEEP_AT = 20e-9
+WAKE_AT = 320e-9
+ENABLE_EDGE = 150e-12
+WAKE_AFTER = 20e-9
+WAKE_STOP = 345e-9
+# 1 ns steps give the offset of a 20 ps run within 1 uV
+WAKE_MAX_STEP = 1e-9
 
 CIRCUIT = """
 .param supply={vdd}
@@ -23,7 +36,10 @@ vsup vdd 0 dc {supply} ac 0
 vpd vpd 0 dc 1.8 ac 0
 xiref vdd iref iref_source
 xpins vdd 0 t4 t3 t2 t1 t0 trim_pins code={trim_code}
-xdut vdd 0 pad_in pad_rep vpd outp outn iref t4 t3 t2 t1 t0 vdd dilvex
+* enable follows vdd while high, as a gate on the same supply; it falls to 0 V only in the wake transient
+venable enable_drive vdd dc 0 pwl(0 0 {sleep_at} 0 {sleep_at + enable_edge} {-supply} {wake_at} {-supply} {wake_at + enable_edge} 0)
+renable enable_drive enable 1k
+xdut vdd 0 pad_in pad_rep vpd outp outn iref t4 t3 t2 t1 t0 enable dilvex
 xpd vpd pd pad_in photodiode
 xpadin pad_in ring_pad route={pad_route}
 xpadrep pad_rep ring_pad route={rep_route}
@@ -63,6 +79,7 @@ def write_deck(folder, title):
         # a longer chip route on one pin, set by --at pad_route=2e-14 or rep_route=2e-14
         f".param pad_route={os.environ.get('SIGNOFF_PAD_ROUTE', '0')}\n"
         f".param rep_route={os.environ.get('SIGNOFF_REP_ROUTE', '0')}\n"
+        f".param sleep_at={SLEEP_AT} wake_at={WAKE_AT} enable_edge={ENABLE_EDGE}\n"
         f"{CIRCUIT}\n.end\n")
     return deck
 
@@ -97,6 +114,21 @@ class Macro:
                              f"{supply} V, {temp} C")
         (offset,) = self.session.values("(v(outp)-v(outn))*1000")
         return offset
+
+    def offset_after_wake_mv(self, code, supply, temp, path):
+        """Offset 20 ns after a wake, from the operating point at the code, supply and temperature."""
+        self.offset_mv(code, supply, temp)
+        self.session.run("set wr_singlescale", "set wr_vecnames", f"tran 10p {WAKE_STOP} 0 {WAKE_MAX_STEP}",
+                         f"wrdata {path} v(outp)-v(outn) v(enable)")
+        table = read_table(path)
+        time, offset, enable = table[:, 0], column(table, 2), column(table, 3)
+        edges = enable_edges(time, enable)
+        if len(edges.rising) != 1 or len(edges.falling) != 1:
+            raise BenchError(f"enable fell {len(edges.falling)} and rose {len(edges.rising)} times, once each expected")
+        instant = edges.rising[0] + WAKE_AFTER
+        if not instant <= time[-1]:
+            raise BenchError(f"the transient stops at {time[-1]:.4g} s, before {instant:.4g} s")
+        return 1000 * float(np.interp(instant, time, offset))
 
     def trim(self):
         return trim_offset(lambda code: self.offset_mv(code), TRIM_TOLERANCE_MV)

@@ -17,6 +17,9 @@ def main(folder):
             offset = macro.offset_mv(result.code, supply, temp)
             print(f"held code {result.code}: {offset:.3f} mV at {supply} V, {temp} C")
             worst = max(worst, abs(offset))
+        supply, temp = corner_conditions()[0]
+        wake = macro.offset_after_wake_mv(result.code, supply, temp, folder / "wake.txt")
+        print(f"held code {result.code}: {wake:.3f} mV 20 ns after a wake at {supply} V, {temp} C")
     finally:
         macro.close()
 
@@ -24,6 +27,7 @@ def main(folder):
     print(f"offset_at_trim_mv = {result.offset:.4f}")
     print(f"offset_before_mv = {abs(result.offset_before):.4f}")
     print(f"offset_after_mv = {worst:.4f}")
+    print(f"offset_wake_mv = {abs(wake):.4f}")
     print(f"bias_ratio = {bias_ratio:.4f}")
     print(f"step_mv = {step:.4f}")
     print(f"full_scale_pos_mv = {full_scale_pos:.3f}")

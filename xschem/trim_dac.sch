@@ -35,7 +35,7 @@ in trim_reference, so a unit copies half its output at every corner.
 Against a W 2.5u L 3u diode, W 1u L 3u gave 3.6, 3.3 and 3.9 uA at tt,
 ss and ff in the dac bench, where this size held within 3%.
 Separate instances for independent mismatch draws} 390 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -770 0 0 {name=MU1[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 300 -770 0 0 {name=MU1A
 W=1.5
 L=4.5
 nf=1
@@ -641,3 +641,22 @@ T {unit gate hold: while link is low the units' gate charge stays on unit_gate a
 C {devices/ipin.sym} 40 -690 0 0 {name=p8 lab=wake}
 C {devices/ipin.sym} 40 -660 0 0 {name=p9 lab=link}
 C {devices/ipin.sym} 40 -630 0 0 {name=p10 lab=link_b}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -680 0 0 {name=MU1B
+W=1.5
+L=4.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -710 0 1 {name=l135 sig_type=std_logic lab=segment[1]}
+C {devices/lab_pin.sym} 320 -650 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 -680 0 0 {name=l137 sig_type=std_logic lab=unit_gate}
+C {devices/lab_pin.sym} 320 -680 0 1 {name=l138 sig_type=std_logic lab=vss}
+T {MU1A and MU1B: segment 1, named apart so that a bench can read one steered unit} 360 -700 0 0 0.2 0.2 {}
