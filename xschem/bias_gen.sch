@@ -4,19 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {lvt W 20u L 4u: headroom at ss, 1.71 V, as W 10u L 2u had;
-80 um2 holds the mirror to about 1% of I_b} 240 -590 0 0 0.2 0.2 {}
+T {lvt W 20u L 4u: headroom at ss, 1.71 V, as W 10u L 2u had.
+At half I_b it sits nearer weak inversion and its dVth sets
+most of I_b's spread: 2.7%, 3.6%, 2.1% sigma at tt, ss, ff} 240 -590 0 0 0.2 0.2 {}
 T {mirror pair with MP3} 580 -590 0 0 0.2 0.2 {}
-T {W 8u L 2u: core unit. Its dVth adds straight to I_b R_s
-(about 95 mV), so L 1u gave 4.5% sigma of I_b} 240 -330 0 0 0.2 0.2 {}
-T {W 32u nf 4: four MN1 units, K = 4} 580 -330 0 0 0.2 0.2 {}
-T {W 1.41u L 17.4u: R_s about 4.3k,
-I_b 21.7 uA at tt as with the L 1u core} 580 -70 0 0 0.2 0.2 {}
-T {four MP4 units, 4 I_b into MN5} 920 -590 0 0 0.2 0.2 {}
-T {W 16u nf 4 L 1u: vbtail reference, four 4u units at I_b each,
+T {W 8u L 4u: core unit at half I_b, the Vov of W 8u L 2u at full I_b.
+Its dVth adds straight to I_b R_s (about 90 mV), so L 1u gave 4.5% sigma} 240 -330 0 0 0.2 0.2 {}
+T {W 32u nf 4 L 4u: four MN1 units, K = 4} 580 -330 0 0 0.2 0.2 {}
+T {W 1.41u L 34.8u: R_s about 8.3k, I_b 11.0 uA at tt,
+half the current for the sleep row, I_b R_s kept} 580 -70 0 0 0.2 0.2 {}
+T {eight MP4 units, 8 I_b into MN5 (88 uA at tt)} 920 -590 0 0 0.2 0.2 {}
+T {W 16u nf 4 L 1u: vbtail reference, four 4u units at 2 I_b each,
 so the tail (30 units), MET and MN7 keep their ratios;
 four units halve its mismatch against its users} 920 -330 0 0 0.2 0.2 {}
-T {copy of MP4 at I_b} 1260 -590 0 0 0.2 0.2 {}
+T {two MP4 units, 2 I_b} 1260 -590 0 0 0.2 0.2 {}
 T {W 4u L 1u: vbsf reference,
 follower sinks W 80u L 1u are 20 units} 1260 -330 0 0 0.2 0.2 {}
 T {wire load estimate} 920 -70 0 0 0.2 0.2 {}
@@ -25,8 +26,10 @@ T {W 0.42u L 4u: weak pull-up of x,
 nearly off once vbn is up} 1600 -590 0 0 0.2 0.2 {}
 T {W 1u L 1u: pulls x low
 once the core conducts} 1600 -330 0 0 0.2 0.2 {}
-T {W 1u L 1u: start-up kick,
-vbp into vbn while x is high} 1600 -70 0 0 0.2 0.2 {}
+T {W 1u L 1u: start-up kick, pulls vbp to vss while x is high.
+From vbp into vbn it could not fire at ss, -40 C: the ramp
+couples vbn up to 0.6 V, x - vbn stays under a threshold,
+and the core took 1 us to leave zero on its own} 1600 -70 0 0 0.2 0.2 {}
 T {W 2.5u L 3u: vbsink reference,
 sinks W 75u nf 30 L 3u are 30x} 240 190 0 0 0.2 0.2 {}
 T {W 0.69u L 52.1u: 25k, 30x the sink
@@ -55,10 +58,10 @@ AC ground for the common-gate gates}
 T {W 0.35u L 99.5u: 100k into CCG, pole near 0.9 MHz; the supply reaches vbcgi through
 the MPG drain junctions, and the pads follow vbcg on unequal capacitances} 1600 820 0 0 0.2 0.2 {} 1600 450 0 0 0.2 0.2 {}
 T {wire load estimate} 1600 710 0 0 0.2 0.2 {}
-T {W 4u L 1u: copy of MN5, I_b} 1940 -590 0 0 0.2 0.2 {}
+T {W 4u L 1u: one MN5 unit, 2 I_b} 1940 -590 0 0 0.2 0.2 {}
 T {RC0 to RC12: 13 units of R_D (W 2.85u L 11u, within 0.3% of its two L 4.87u pieces), so vcmref sits
 13/15 of the natural load drop below vdd at every corner
-and the CMFB correction carries about 2 I_b} 2280 -450 0 0 0.2 0.2 {}
+and the CMFB correction carries about 4 I_b} 2280 -450 0 0 0.2 0.2 {}
 T {wire load estimate} 2280 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -640 0 0 {name=MP3
 W=20
@@ -278,7 +281,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1680 -150 0 1 {name=l48 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 1680 -90 0 1 {name=l49 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1680 -90 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1640 -120 0 0 {name=l50 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1680 -120 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 140 0 0 {name=MR0
@@ -676,8 +679,8 @@ C {devices/lab_pin.sym} 3500 370 0 1 {name=l173 sig_type=std_logic lab=vclamp}
 C {devices/lab_pin.sym} 3500 430 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {devices/opin.sym} 40 -460 0 0 {name=p9 lab=vclamp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=SP5
-W=4
-L=0.35
+W=6
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -693,10 +696,11 @@ C {devices/lab_pin.sym} 320 1170 0 1 {name=l175 sig_type=std_logic lab=p5d}
 C {devices/lab_pin.sym} 320 1230 0 1 {name=l176 sig_type=std_logic lab=vbtaili}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l177 sig_type=std_logic lab=wake_b}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l178 sig_type=std_logic lab=vdd}
-T {lvt W 4u L 0.35u: cuts MP5 asleep; a gate at wake_b, on vss while awake, keeps supply ripple off vbtaili} 360 1190 0 0 0.2 0.2 {}
+T {lvt W 6u L 0.5u: cuts MP5 asleep; a gate at wake_b, on vss while awake, keeps supply ripple off vbtaili.
+L 0.5u: at L 0.35u the four cuts leaked 3.3 uA at ff, 85 C asleep} 300 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1200 0 0 {name=SP6
-W=2
-L=0.35
+W=3
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -712,9 +716,9 @@ C {devices/lab_pin.sym} 660 1170 0 1 {name=l179 sig_type=std_logic lab=p6d}
 C {devices/lab_pin.sym} 660 1230 0 1 {name=l180 sig_type=std_logic lab=vbsfi}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l181 sig_type=std_logic lab=wake_b}
 C {devices/lab_pin.sym} 660 1200 0 1 {name=l182 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 980 1200 0 0 {name=SPG
-W=2
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 1200 0 0 {name=SPG
+W=12
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -723,17 +727,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1000 1230 0 1 {name=l183 sig_type=std_logic lab=pgd}
 C {devices/lab_pin.sym} 1000 1170 0 1 {name=l184 sig_type=std_logic lab=vbcgi}
 C {devices/lab_pin.sym} 960 1200 0 0 {name=l185 sig_type=std_logic lab=wake_b}
 C {devices/lab_pin.sym} 1000 1200 0 1 {name=l186 sig_type=std_logic lab=vdd}
-T {cuts the vbcg copies} 1040 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 1200 0 0 {name=SPK
-W=1
-L=0.15
+T {lvt W 12u L 0.5u: cuts the vbcg copies, 12 mV at ss where they keep 0.2 V;
+pfet_01v8 W 2u L 0.15u dropped 60 mV and moved vbcg 18 mV} 980 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1200 0 0 {name=SPK
+W=6
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -742,14 +747,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1340 1230 0 1 {name=l187 sig_type=std_logic lab=pkd}
 C {devices/lab_pin.sym} 1340 1170 0 1 {name=l188 sig_type=std_logic lab=tk}
 C {devices/lab_pin.sym} 1300 1200 0 0 {name=l189 sig_type=std_logic lab=wake_b}
 C {devices/lab_pin.sym} 1340 1200 0 1 {name=l190 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MHTN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1500 0 0 {name=MHTN
 W=0.42
 L=0.15
 nf=1
@@ -760,16 +765,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 1470 0 1 {name=l191 sig_type=std_logic lab=vbtaili}
 C {devices/lab_pin.sym} 320 1530 0 1 {name=l192 sig_type=std_logic lab=vbtail}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l193 sig_type=std_logic lab=link}
 C {devices/lab_pin.sym} 320 1500 0 1 {name=l194 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1700 0 0 {name=MHTP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1700 0 0 {name=MHTP
 W=0.42
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -778,14 +783,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 1730 0 1 {name=l195 sig_type=std_logic lab=vbtaili}
 C {devices/lab_pin.sym} 320 1670 0 1 {name=l196 sig_type=std_logic lab=vbtail}
 C {devices/lab_pin.sym} 280 1700 0 0 {name=l197 sig_type=std_logic lab=link_b}
 C {devices/lab_pin.sym} 320 1700 0 1 {name=l198 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1500 0 0 {name=MHFN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1500 0 0 {name=MHFN
 W=0.42
 L=0.15
 nf=1
@@ -796,16 +801,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 660 1470 0 1 {name=l199 sig_type=std_logic lab=vbsfi}
 C {devices/lab_pin.sym} 660 1530 0 1 {name=l200 sig_type=std_logic lab=vbsf}
 C {devices/lab_pin.sym} 620 1500 0 0 {name=l201 sig_type=std_logic lab=link}
 C {devices/lab_pin.sym} 660 1500 0 1 {name=l202 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1700 0 0 {name=MHFP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1700 0 0 {name=MHFP
 W=0.42
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -814,7 +819,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 660 1730 0 1 {name=l203 sig_type=std_logic lab=vbsfi}
@@ -929,8 +934,8 @@ C {devices/lab_pin.sym} 1680 1730 0 1 {name=l227 sig_type=std_logic lab=vbsinkf}
 C {devices/lab_pin.sym} 1680 1670 0 1 {name=l228 sig_type=std_logic lab=vbsink}
 C {devices/lab_pin.sym} 1640 1700 0 0 {name=l229 sig_type=std_logic lab=link_b}
 C {devices/lab_pin.sym} 1680 1700 0 1 {name=l230 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MHPN
-W=0.42
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1500 0 0 {name=MHPN
+W=2
 L=0.15
 nf=1
 mult=1
@@ -940,16 +945,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 1470 0 1 {name=l231 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2020 1530 0 1 {name=l232 sig_type=std_logic lab=vbph}
 C {devices/lab_pin.sym} 1980 1500 0 0 {name=l233 sig_type=std_logic lab=link}
 C {devices/lab_pin.sym} 2020 1500 0 1 {name=l234 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1700 0 0 {name=MHPP
-W=0.42
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1700 0 0 {name=MHPP
+W=2
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -958,15 +963,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2020 1730 0 1 {name=l235 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2020 1670 0 1 {name=l236 sig_type=std_logic lab=vbph}
 C {devices/lab_pin.sym} 1980 1700 0 0 {name=l237 sig_type=std_logic lab=link_b}
 C {devices/lab_pin.sym} 2020 1700 0 1 {name=l238 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1500 0 0 {name=MHNN
-W=0.42
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 1500 0 0 {name=MHNN
+W=2
 L=0.15
 nf=1
 mult=1
@@ -976,16 +981,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2360 1470 0 1 {name=l239 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 2360 1530 0 1 {name=l240 sig_type=std_logic lab=nph}
 C {devices/lab_pin.sym} 2320 1500 0 0 {name=l241 sig_type=std_logic lab=link}
 C {devices/lab_pin.sym} 2360 1500 0 1 {name=l242 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 1700 0 0 {name=MHNP
-W=0.42
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 1700 0 0 {name=MHNP
+W=2
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -994,13 +999,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2360 1730 0 1 {name=l243 sig_type=std_logic lab=np}
 C {devices/lab_pin.sym} 2360 1670 0 1 {name=l244 sig_type=std_logic lab=nph}
 C {devices/lab_pin.sym} 2320 1700 0 0 {name=l245 sig_type=std_logic lab=link_b}
 C {devices/lab_pin.sym} 2360 1700 0 1 {name=l246 sig_type=std_logic lab=vdd}
+T {lvt W 0.42u, p L 0.35u: vbtail and vbsf sit near 0.8 V,
+where pfet_01v8 and nfet_01v8 both starve at ss, -40 C} 340 1580 0 0 0.2 0.2 {}
+T {lvt W 2u, p L 0.35u: vbp and np sit at 0.8 to 1.45 V; through W 0.42u
+pfet_01v8 and nfet_01v8 the copies' 7 pF of gate took 4 us to follow
+vbp at ss, -40 C, and the startup bench settled in 12 to 15 us} 2040 1580 0 0 0.2 0.2 {}
 T {line holds: each line keeps its charge while link is low, so the stopped devices' channel charge returns to it at the wake} 300 1420 0 0 0.2 0.2 {}
 T {the copies' gates hold apart from vbp and np, so that their channel charge does not move the core} 300 1440 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -440 0 0 {name=p10 lab=wake}
