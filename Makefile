@@ -70,7 +70,7 @@ check-logic: $(LOGIC_SIMS)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_hot,ff_hot_low,ff_cold,tt_rhigh,tt_rlow,ss_rlow,ff_rhigh
-CROSSING_BENCHES := oppoint ac noise cmfb startup dac range refloop overload
+CROSSING_BENCHES := oppoint ac noise cmfb startup dac range refloop overload sleep wake
 
 .PHONY: crossings
 crossings: all

@@ -16,10 +16,10 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 * design bias current: a second bias_gen held live by a small current into its core,
-* read by a meter equal to its vbtail reference; 0.1 uA moves its current by under 1%
+* read by a meter equal to its vbtail reference; 0.05 uA moves its current by under 1%
 xirefdesign vdd irefdesign iref_source
 xdesign vdd 0 irefdesign vbcgd vbsinkd vbtaild vbsfd vcmrefd vclampd vdd 0 vdd 0 bias_gen
-ikeep vdd xdesign.vbn 0.1u
+ikeep vdd xdesign.vbn 0.05u
 xmeterdesign meterdesign vbtaild 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 vmeterdesign vdd meterdesign 0
 
