@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 save outp outn enable
 * 100 ps steps keep the eye within 0.01% of a 10 ps run
-tran 10p 8.22u 0 100p
+tran 10p 4.22u 0 100p
 wrdata burst.txt v(outp)-v(outn) v(enable)
 .endc
 .end

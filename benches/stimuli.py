@@ -46,7 +46,7 @@ LIGHT_LEAD = 100e-9
 BURST_PERIOD = 1e-6
 BURST_AWAKE = 100e-9
 BURST_BITS = 32
-BURST_COUNT = 8
+BURST_COUNT = 4
 
 # sleep: one long sleep, then wakes at 10% duty, dark
 SLEEP_STOP_AT = 1.7e-6

@@ -113,6 +113,37 @@ def ber(out, runs=RUNS):
     figure.savefig(out)
 
 
+def printed(path, name):
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition("=")
+        if key.strip() == name:
+            return float(value)
+    raise SystemExit(f"{path} prints no {name}")
+
+
+def wake(out, runs=RUNS):
+    folder = runs / "wake" / "tt"
+    data = np.loadtxt(folder / "wake.txt", skiprows=1)
+    time, output, enable = data[:, 0] * 1e6, data[:, 1] * 1000, data[:, 2]
+    threshold = printed(folder / "post.log", "threshold_mv")
+    figure, (whole, zoom) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100)
+    for axes in (whole, zoom):
+        axes.plot(time, output, color="tab:blue", linewidth=0.5, label="outp - outn")
+        axes.plot(time, enable * 20, color="tab:orange", linewidth=0.8, label="enable (20 mV/V)")
+        axes.axhline(threshold, color="grey", linestyle=":", linewidth=1, label="held threshold")
+        axes.set_ylabel("mV")
+        axes.set_ylim(-20, 120)
+        axes.grid(True, linewidth=0.3)
+    whole.set_title("wake bench, tt, extracted core: acquisition, sleep, wake, glitch, light before a wake",
+                    fontsize=8)
+    whole.legend(fontsize=7, loc="upper right")
+    zoom.set_xlim(1.09, 1.30)
+    zoom.set_xlabel("time (us)")
+    zoom.set_title("first wake: data from 20 ns after enable rises", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "doc")
     runs = Path(sys.argv[2]) if len(sys.argv) > 2 else RUNS
@@ -121,3 +152,4 @@ if __name__ == "__main__":
     noise(folder / "noise.png", runs)
     trim(folder / "trim.png", runs)
     ber(folder / "ber.png", runs)
+    wake(folder / "wake.png", runs)

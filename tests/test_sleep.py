@@ -9,7 +9,8 @@ import pytest
 
 from dilvex.burst import read_table
 from dilvex.errors import WaveformError
-from dilvex.sleep import high_fraction, supply_figures
+from dilvex.sleep import high_fraction, supply_figures, wake_current_errors
+from dilvex.wake import worst
 
 SUPPLY = 1.8
 AWAKE, ASLEEP, IREF = 2.4e-3, 80e-6, 10.1e-6
@@ -157,3 +158,47 @@ def test_missing_file_fails(tmp_path):
     result = run(tmp_path / "absent.txt", *OPTIONS)
     assert result.returncode != 0
     assert "absent.txt" in result.stderr and result.stdout == ""
+
+
+def current_after_wakes(errors_pct, after=20e-9):
+    """A current of 1 awake, which reads 1 + error at each wake of the duty window plus after, and 0 asleep."""
+    time, enable = enable_waveform()
+    steps = np.sort(np.concatenate([time, np.linspace(0, time[-1], 20001)]))
+    level = np.interp(steps, time, enable) / SUPPLY
+    current = level.copy()
+    for period, error in enumerate(errors_pct):
+        at = DUTY_AT + period * PERIOD + after
+        current += error / 100 * np.exp(-((steps - at) / 2e-9) ** 2)
+    return steps, np.interp(steps, time, enable), current
+
+
+def test_current_after_each_wake():
+    time, enable, current = current_after_wakes([0.3, -1.5, 0.2, 0.1])
+    errors = wake_current_errors(time, enable, current, (100e-9, 190e-9), (DUTY_AT - 10e-9, 5.7e-6))
+    np.testing.assert_allclose(errors, [0.3, -1.5, 0.2, 0.1], atol=0.01)
+    assert worst(errors) == pytest.approx(-1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [[1.2, -0.4], [-0.4, 1.2]])
+def test_worst_current_in_either_order(order):
+    time, enable, current = current_after_wakes(order + [0, 0])
+    errors = wake_current_errors(time, enable, current, (100e-9, 190e-9), (DUTY_AT - 10e-9, 5.7e-6))
+    assert worst(errors) == pytest.approx(1.2, abs=0.01)
+
+
+def test_current_check_needs_a_wake():
+    time, enable, current = current_after_wakes([0, 0, 0, 0])
+    with pytest.raises(WaveformError, match="does not rise"):
+        wake_current_errors(time, enable, current, (100e-9, 190e-9), (0.3e-6, 1.6e-6))
+
+
+def test_current_check_needs_a_settled_current():
+    time, enable, current = current_after_wakes([0, 0, 0, 0])
+    with pytest.raises(WaveformError, match="settled current"):
+        wake_current_errors(time, enable, current, (0.5e-6, 0.6e-6), (DUTY_AT - 10e-9, 5.7e-6))
+
+
+def test_current_column_must_exist():
+    result = run(CASE, *OPTIONS, "--current", "sink", "9")
+    assert result.returncode != 0
+    assert "column of sink" in result.stderr and result.stdout == ""

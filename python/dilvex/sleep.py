@@ -8,7 +8,7 @@ from dilvex.burst import column, read_table
 from dilvex.errors import DilvexError, WaveformError
 from dilvex.eye import checked_number, checked_waveform
 from dilvex.link import window_mean
-from dilvex.wake import enable_edges
+from dilvex.wake import AFTER, current_errors, enable_edges, worst
 
 DUTY_PCT = 10.0
 DUTY_TOLERANCE_PCT = 0.5
@@ -68,6 +68,14 @@ def supply_figures(time, current, supply, iref, enable, asleep, awake, duty, dut
     return Supply(sleep, window_mean(time, iref, *asleep), awake_current, power, measured)
 
 
+def wake_current_errors(time, enable, current, reference, window, after=AFTER):
+    """Current after each wake inside the window against its settled mean before the first sleep, in percent."""
+    wakes = [edge for edge in enable_edges(time, enable).rising if window[0] <= edge < window[1]]
+    if not wakes:
+        raise WaveformError(f"enable does not rise between {window[0]:.6g} and {window[1]:.6g} s")
+    return current_errors(time, current, reference, [wake + checked_number("delay", after, positive=True) for wake in wakes])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dilvex.sleep", description="supply current asleep and average power at a receive duty")
     parser.add_argument("file", help="ngspice wrdata output written with wr_singlescale, time in the first column")
@@ -80,6 +88,9 @@ def main(argv=None):
     parser.add_argument("--duty", type=float, nargs=2, required=True, metavar=("FIRST", "LAST"),
                         help="whole periods of the duty-cycled receive, in s")
     parser.add_argument("--duty-pct", type=float, default=DUTY_PCT, help=f"share of the time awake, in percent (default {DUTY_PCT:g})")
+    parser.add_argument("--current", nargs=2, action="append", default=[], metavar=("NAME", "COLUMN"),
+                        help="a current read after each wake of the duty window against the awake window; repeated")
+    parser.add_argument("--after", type=float, default=AFTER, help=f"time from enable rising to the current check (default {AFTER:g} s)")
     args = parser.parse_args(argv)
     try:
         table = read_table(args.file)
@@ -87,6 +98,15 @@ def main(argv=None):
         figures = supply_figures(time, column(table, args.current_column, "current column"),
                                  column(table, args.supply_column, "supply column"), column(table, args.iref_column, "iref column"),
                                  column(table, args.enable_column, "enable column"), args.asleep, args.awake, args.duty, args.duty_pct)
+        enable = column(table, args.enable_column, "enable column")
+        currents = {}
+        for name, number in args.current:
+            try:
+                number = int(number)
+            except ValueError:
+                raise WaveformError(f"column of {name} is not a number: {number!r}") from None
+            currents[name] = wake_current_errors(time, enable, column(table, number, f"column of {name}"), args.awake,
+                                                 args.duty, args.after)
     except (DilvexError, OSError) as error:
         print(f"sleep: {error}", file=sys.stderr)
         return 1
@@ -96,6 +116,10 @@ def main(argv=None):
     print(f"awake_ma = {1e3 * figures.awake:.6g}")
     print(f"duty_power_mw = {1e3 * figures.duty_power:.6g}")
     print(f"duty_pct = {figures.duty_pct:.6g}")
+    for name, errors in currents.items():
+        print(f"{name}_duty_pct = {worst(errors):.6g}")
+    if currents:
+        print(f"duty_current_error_pct = {abs(worst(worst(errors) for errors in currents.values())):.6g}")
     return 0
 
 
