@@ -31,11 +31,11 @@ vmeterdut vdd meterdut 0
 .control
 set num_threads=1
 save outp outn vmeterdesign#branch vmeterdut#branch
-tran 20p 5.67u 4.9u 50p
-meas tran idesign avg vmeterdesign#branch from=5u to=5.5u
-meas tran idut avg vmeterdut#branch from=5u to=5.5u
+tran 20p 3.67u 2.9u 50p
+meas tran idesign avg vmeterdesign#branch from=3u to=3.5u
+meas tran idut avg vmeterdut#branch from=3u to=3.5u
 let diff = v(outp)-v(outn)
-meas tran dark avg diff from=5u to=5.5u
+meas tran dark avg diff from=3u to=3.5u
 let bias_ratio = idut/idesign
 let dark_mv = dark*1000
 echo "bias_ratio = $&bias_ratio"

@@ -11,7 +11,7 @@ EYE_START = 20e-9
 EYE_BITS = 3 * 127
 
 # link: supply ramp, start-up, dark window, then 64 bits
-LINK_START = 5.5e-6
+LINK_START = 3.5e-6
 LINK_BITS = 64
 
 # overload: 10 uA preamble, 1 mA burst, 10 uA after it, one PRBS7 pattern

@@ -601,8 +601,8 @@ C {devices/lab_pin.sym} 320 680 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 650 0 0 {name=l125 sig_type=std_logic lab=wake}
 C {devices/lab_pin.sym} 320 650 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {wake onto the filtered rail} 360 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MHUN
-W=0.42
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 500 0 0 {name=MHUN
+W=1
 L=0.15
 nf=1
 mult=1
@@ -612,16 +612,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l127 sig_type=std_logic lab=vbdac}
 C {devices/lab_pin.sym} 1520 530 0 1 {name=l128 sig_type=std_logic lab=vbdach}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l129 sig_type=std_logic lab=link}
 C {devices/lab_pin.sym} 1520 500 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 650 0 0 {name=MHUP
-W=0.42
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 650 0 0 {name=MHUP
+W=1
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -630,14 +630,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 680 0 1 {name=l131 sig_type=std_logic lab=vbdac}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l132 sig_type=std_logic lab=vbdach}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l133 sig_type=std_logic lab=link_b}
 C {devices/lab_pin.sym} 1520 650 0 1 {name=l134 sig_type=std_logic lab=vdd}
-T {unit gate hold: while link is low the units' gate charge stays on unit_gate and returns at the wake} 1560 490 0 0 0.2 0.2 {}
+T {unit gate hold: while link is low the units' gate charge stays on unit_gate and returns at the wake;
+lvt, because at ss, -40 C neither plain device turns on well with the line near 0.9 V} 1560 490 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -690 0 0 {name=p8 lab=wake}
 C {devices/ipin.sym} 40 -660 0 0 {name=p9 lab=link}
 C {devices/ipin.sym} 40 -630 0 0 {name=p10 lab=link_b}
