@@ -6,7 +6,8 @@ The plan was reviewed before design work, and a second reading of the plan added
 runs of the first cut outside CI added four cases (F1 to F4), and the noisy eye run a fifth (F5).
 A third round (DR18 to DR24) was held on the duty-cycled receive mode, the rescaled input stages
 and the whole macro's layout, and a fourth (DR25 to DR31) on a mean-current loop that the plan
-then deferred. Runs of the landed macro outside CI added two more cases (F6, F7). Each row gives
+then deferred. Runs of the landed macro outside CI added two more cases (F6, F7), and the
+receive mode's start-up runs two more (F8, F9). Each row gives
 the failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Rows of signoff/dilvex.toml are named as the configuration names them. A finding on a part
 that is not built yet names its signoff/pending key and has no covering run until the part is
@@ -220,16 +221,26 @@ built.
        ff asleep, over the 100 uA sleep row, and a reference run at reduced current cannot return
        within 20 ns.
      - serious
-     - Open: the duty-cycled mode is not built (signoff/pending receive_mode). The plan keeps both
-       references awake at lowered current, with the sleep current budgeted branch by branch.
-     - none yet; sleep bench with the mode
+     - Both references keep their current in both modes, at a standing current lowered by design:
+       the beta multiplier's core at half I_b (R_s doubled, core nfets at half W/L, the copies at
+       twice the ratio) and the trim reference's branches halved with doubled resistors, a vbdac
+       mirror of twice the ratio and a half-unit amplifier tail. Every mirror copy is cut at its
+       drain. Asleep the macro draws 56, 46 and 72 uA at tt, ss and ff, 66, 56 and 82 uA with the
+       bench's 10 uA reference; the budget by branch is in the datasheet. See
+       doc/failures/reference-half-current-second-state.md and doc/failures/sleep-clamp-current.md.
+     - sleep bench, sleep_current at every corner; startup bench with a start asleep and a wake
    * - DR19
      - Stopping the sinks or the DAC units moves their gate lines by their channel charge, which
        the filters cannot return within 20 ns; the sinks come back 40% low or 90% high.
      - serious
-     - Open with the duty-cycled mode (receive_mode): lines driven at low impedance after their
-       filters, currents printed 20 ns after a wake and after a 1 ns glitch.
-     - none yet; wake bench with the mode
+     - Each line is held apart from its generator (link low) before its branches stop and joined
+       again about 5 ns after they restart, so the channel charge that the stopped devices give up
+       stays on the line and returns to it at the wake; the mirror copies' gates are held apart
+       from the core's lines the same way. 20 ns after a wake the sinks and two DAC units are
+       within 0.34%, after a 1 ns glitch within 0.12%, and after each duty-cycle wake within
+       0.48%. See doc/failures/copy-charge-on-vbp.md and doc/failures/unit-gate-hold-gap.md.
+     - wake bench, wake_currents and glitch_currents; sleep bench, duty_currents; fault
+       unit_gate_pulled_low
    * - DR20
      - At 0.3 mA the sink alone takes about 4.7 ns to pull an overloaded pad back from the ESD
        junction, so the first bit after a burst reads as a one. The 0.6 mA design already failed
@@ -245,9 +256,13 @@ built.
      - The mean photocurrent's output shift returns at every wake, while a limiting amplifier's
        offset loop slow enough for the data gains only about 12% of it in 20 ns.
      - serious
-     - Open with the duty-cycled mode (receive_mode): bursts sliced at a threshold held from a
-       continuous acquisition, with the limiting amplifier's hold stated in the datasheet.
-     - none yet; burst and wake benches with the mode
+     - The macro returns to its own DC state within 20 ns of a wake, and the limiting amplifier is
+       required to hold its offset loop while enable is low and for 20 ns after it rises (datasheet,
+       Receive modes). The wake and burst benches slice every burst at the threshold and phase held
+       from a continuous acquisition before the first sleep and print each burst's distance from
+       it: at most 0.03 mV, no bit error, eyes of at least 99.6%.
+     - wake bench, wake_bit_errors, wake_eye, wake_light_bit_errors; burst bench, burst_bit_errors
+       and burst_mean_step
    * - DR22
      - The benches take the decoder from the project's own synthesis while the stock flow
        synthesises it again with hold buffers, so LVS of the whole macro must fail.
@@ -258,16 +273,20 @@ built.
    * - DR23
      - Bursts as separate runs of the link bench would take CI to about 250 core-minutes.
      - minor
-     - Open with the duty-cycled mode (receive_mode): successive events in one run, the wake delay
-       search as a make target. Today CI takes the time recorded in the README.
-     - README, CI time
+     - Sleeps, wakes and bursts are successive events in one run each from the operating point,
+       four bursts of 32 bits at a 1 us period; the trim bench's wake is one short transient a
+       sample from its trimmed operating point; the wake delay search is a make target.
+     - README, CI time; make wake-search
    * - DR24
      - A sleep switch in one output's path gated from vdd follows the supply ripple on that output
        alone.
      - minor
-     - Open with the duty-cycled mode (receive_mode): the DAC stopped through its steering logic on
-       the filtered rail.
-     - none yet; psrr with the mode's switches
+     - The DAC is stopped through its steering logic on the filtered rail. The switches that stop
+       the sinks, clamps, tail and followers sit alike on both halves; the copy cuts in bias_gen are
+       lvt pfets gated from wake_b, which sits on vss while awake, because nfet cuts gated at vdd
+       carried supply ripple into the tail and follower references (doc/failures/copy-cut-supply-ripple.md).
+       The psrr bench runs every sample at its trimmed code and at -15 and +15 with enable high.
+     - psrr bench, supply_rejection
    * - DR25 to DR31
      - A mean-current loop into the replica input: loop gain set by one device's gm, psrr and noise
        runs with the loop off, charge on pad_rep asleep, the loop's own offset, wind-up after an
@@ -293,3 +312,24 @@ built.
        W 75 um L 3 um. Noise 150 to 205 nA at every corner and crossing, held by the project's own
        row at 250 nA. See doc/failures/sink-gate-bypass.md.
      - noise bench, noise_stretch and noise_held at every corner; make crossings
+   * - F8
+     - The startup bench judged every ramped copy against a third, kicked copy, and under mismatch
+       each copy carries its own draw: 9 of 20 samples at tt and ss on another draw printed 999 us
+       while every copy was alive and within 7% of the kicked one.
+     - moderate
+     - Each ramped copy is judged against its own settled current, then kicked and required to
+       return within 1%, so a second stable state shows in the same sample; a copy outside 0.7 to
+       1.4 of the design copy still prints 999. The row reads the same figure with or without
+       mismatch. On 20 samples at ss and ff of the draw of make yield the worst settling is given
+       in the datasheet.
+     - startup bench, startup at every corner; make yield (startup, 20 samples, ss and ff)
+   * - F9
+     - A macro started with enable low has never held its lines, so at its first wake the held
+       copies' gates and the DAC unit gates join their generators from wherever the ramp left them.
+     - minor
+     - No circuit change: the first wake after a start asleep brings the bias back within 0.84 us
+       (startup bench), and the duty-cycled mode already needs a continuous acquisition before its
+       first sleep for the limiting amplifier's held threshold, so the datasheet requires enable
+       high for that acquisition after power-up.
+     - startup bench, settle_wake_us; datasheet, Receive modes
+

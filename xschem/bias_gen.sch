@@ -11,9 +11,9 @@ T {mirror pair with MP3} 580 -590 0 0 0.2 0.2 {}
 T {W 8u L 4u: core unit at half I_b, the Vov of W 8u L 2u at full I_b.
 Its dVth adds straight to I_b R_s (about 90 mV), so L 1u gave 4.5% sigma} 240 -330 0 0 0.2 0.2 {}
 T {W 32u nf 4 L 4u: four MN1 units, K = 4} 580 -330 0 0 0.2 0.2 {}
-T {W 1.41u L 34.8u: R_s about 8.3k, I_b 11.0 uA at tt,
+T {W 1.41u L 36.2u: R_s about 8.6k, I_b 10.4 uA at tt, the old I_b of 20.7 uA halved;
 half the current for the sleep row, I_b R_s kept} 580 -70 0 0 0.2 0.2 {}
-T {eight MP4 units, 8 I_b into MN5 (88 uA at tt)} 920 -590 0 0 0.2 0.2 {}
+T {eight MP4 units, 8 I_b into MN5 (82 uA at tt)} 920 -590 0 0 0.2 0.2 {}
 T {W 16u nf 4 L 1u: vbtail reference, four 4u units at 2 I_b each,
 so the tail (30 units), MET and MN7 keep their ratios;
 four units halve its mismatch against its users} 920 -330 0 0 0.2 0.2 {}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 620 -380 0 0 {name=l15 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 660 -380 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 640 -120 0 0 {name=RS
 W=1.41
-L=34.8
+L=36.2
 model=res_high_po
 spiceprefix=X
 mult=1}
