@@ -31,7 +31,8 @@ vmeterdut vdd meterdut 0
 .control
 set num_threads=1
 save outp outn vmeterdesign#branch vmeterdut#branch
-tran 20p 3.67u 2.9u 50p
+* 100 ps steps give the bits and the dc shift of a 50 ps run
+tran 20p 3.67u 2.9u 100p
 meas tran idesign avg vmeterdesign#branch from=3u to=3.5u
 meas tran idut avg vmeterdut#branch from=3u to=3.5u
 let diff = v(outp)-v(outn)

@@ -50,6 +50,10 @@ Ports
    * - trim[4:0]
      - input
      - two's complement trim code; -16 acts as -15
+   * - enable
+     - input
+     - 1.8 V CMOS, high to receive; tied high for the continuous mode, low to sleep (see Receive
+       modes)
 
 Light on pad_in makes outp - outn positive. A positive code lowers outp - outn.
 
@@ -677,25 +681,34 @@ Blocks
      - Notes
    * - cg_input
      - lvt common-gate device W 48 um L 0.25 um at 0.3 mA; sink W 75 um L 3 um in two halves with
-       836 Ohm degeneration; R_L 1.8 kOhm in two halves from vload; ESD by a kit n-diode to vss and
-       a gate-tied pfet to vdd; overload clamp pfet W 80 um L 0.15 um to vss
+       836 Ohm degeneration, stopped asleep by a W 40 um switch below the degeneration; R_L
+       1.8 kOhm in two halves from vload; ESD by a kit n-diode to vss and a gate-tied pfet to vdd;
+       overload clamp pfet W 80 um L 0.15 um to vss through a W 40 um sleep switch
    * - gain_stage
      - lvt pair W 24 um L 0.35 um in halves, R_D 1.4 kOhm in two pieces, tail 30 units of the
-       vbtail reference; CMFB by resistive sense, a 20 uA error amplifier and pfets of W 96 um
+       vbtail reference with a W 60 um sleep switch; CMFB by resistive sense, a 20 uA error
+       amplifier with its own switch, and pfets of W 96 um whose gates are held asleep
    * - sf_buffer
-     - nfet follower W 24 um L 0.3 um, sink 0.4 mA
+     - nfet follower W 24 um L 0.3 um, sink 0.4 mA with a W 40 um sleep switch
    * - bias_gen
-     - beta multiplier (K 4, core at L 2 um) with start-up; degenerated iref mirror for the sinks;
-       replica for vbcg, filtered by 100 kOhm into 1.8 pF; replica for the clamps' vclamp, 0.1 V
-       above the replica pad level; vcmref from a copy of I_b through 13 units of R_D
+     - beta multiplier (K 4, core at L 4 um and half the current, awake in both modes) with
+       start-up; degenerated iref mirror for the sinks; replica for vbcg, filtered by 100 kOhm into
+       1.8 pF; replica for the clamps' vclamp, 0.1 V above the replica pad level; vcmref from a
+       copy of I_b through 13 units of R_D; the copies cut asleep by lvt pfets, every output line
+       and the copies' gates held by transmission gates, and always-on replicas of the branches'
+       switches below the reference devices
    * - trim_reference
      - current-mode bandgap, one pnp against eight, res_high_po W 2.85 um, start-up, vbdac diode
-       of two DAC units
+       of two DAC units; branches at about 6.5 uA, awake in both modes
    * - trim_dac
      - 15 separate units W 1.5 um L 4.5 um, switches W 1 um L 0.5 um, steering gates on a filtered
-       rail
+       rail that also stop every segment asleep; unit gates held by a transmission gate
    * - trim_decoder
      - sky130_fd_sc_hd cells after synthesis
+   * - sleep_control
+     - kit-gate buffers and RC delays (res_high_po into nfet capacitors) that turn enable into
+       wake, which drives the branch switches, and link, which drives the line holds; link falls
+       before wake and rises about 5 ns after it
 
 Departures from the plan: gain_stage has two more ports, cmfb_out and cmfb_in, and trim_reference
 two, loop_out and loop_in, each pair joined at the level above so that a bench can open the loop.
@@ -705,11 +718,16 @@ frontend_core feeds from its filter. The up ESD device is a gate-tied pfet, beca
 pd2nw diode model drifts in ngspice transients. The sinks are degenerated, which the plan did not
 have, to meet the noise row, and are 225 um2 each rather than 450 um2, because a larger gate
 bypasses the degeneration above 100 MHz; their dVth term is 2.1 mV sigma at the output at tt.
+The sleep control reaches the cells as wake (cg_input, sf_buffer), wake, link and link_b
+(gain_stage, frontend_core, trim_dac) and all four with wake_b (bias_gen). Of the two fixes that
+the plan allowed for the lines that feed stopped devices, the lines are held rather than driven at
+low impedance. Segment 1 of the DAC is two named units, MU1A and MU1B, so that a bench can read a
+steered unit's current.
 
 Open items
 ----------
 
-Every row of the specification is met on the sign-off run, the noise stretch row included. Two
-parts of the specification are not built yet and stand in ``signoff/pending``: the duty-cycled
-receive mode (the enable pin, the sleep switches and the wake, sleep and burst benches), and the
-drawing of every block but the core, so the macro is not yet delivered as a hard macro.
+Every row of the specification and of the receive mode is met on the sign-off run, the noise
+stretch row included. One part of the specification is not built yet and stands in
+``signoff/pending``: the drawing of every block but the core, so the macro is not yet delivered as
+a hard macro.
