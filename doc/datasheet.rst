@@ -52,8 +52,8 @@ Ports
      - two's complement trim code; -16 acts as -15
    * - enable
      - input
-     - 1.8 V CMOS, high to receive; tied high for the continuous mode, low to sleep (see Receive
-       modes)
+     - 1.8 V CMOS, high to receive; tied high for the continuous mode, low to sleep (see
+       sleep_control in Blocks)
 
 Light on pad_in makes outp - outn positive. A positive code lowers outp - outn.
 
@@ -336,14 +336,15 @@ Overload
 
 A burst of light far above the specified swing turns the common-gate device off, and the excess
 photocurrent would charge the pad up to its ESD junction. Each pad has a pfet clamp to vss, drawn
-alike on both pads, whose gate vclamp comes from a replica in bias_gen referred to the replica's
-own pad level, so the clamp starts to conduct about 0.1 V above the pad and holds an overloaded pad
-near 1.1 V. When the burst ends the sink pulls the pad back from there. The overload bench runs
-48 bits of 10 uA PRBS7, from which it holds the decision threshold and phase, then 32 bits at
-1 mA, then 64 bits of 10 uA PRBS7 sliced at the held threshold. No bit is read wrong at any corner
-or crossing; the first bit after the burst keeps 22.1 mV of margin at tt, 17.6 mV at ss,
-21.0 mV at ff and 8.5 mV at ss, 85 C, 1.71 V, high passives, the slowest crossing. In normal use
-the clamps leak 0.5 uA each at tt and 2.9 uA at ff, 85 C.
+alike on both pads, whose gate vclamp comes from a replica in bias_gen referred to the replica's own
+pad level, so the clamp starts to conduct about 0.1 V above the pad and holds an overloaded pad near
+1.1 V. When the burst ends the sink pulls the pad back from there. The overload bench runs 48 bits
+of 10 uA PRBS7, from which it holds the decision threshold and phase, then 32 bits at 1 mA, then 64
+bits of 10 uA PRBS7 sliced at the held threshold. The burst ends on the run of seven ones that
+closes a PRBS7 period, and the bits after it open on its run of six zeros. The margin depends on how
+a burst ends. No bit is read wrong at any corner or crossing; the first bit after the burst keeps
+22.1 mV of margin at tt, 17.6 mV at ss, 21.0 mV at ff and 8.5 mV at ss, 85 C, 1.71 V, high passives,
+the slowest crossing. In normal use the clamps leak 0.5 uA each at tt and 2.9 uA at ff, 85 C.
 
 Model and estimates
 -------------------

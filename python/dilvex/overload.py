@@ -47,7 +47,7 @@ def pattern(preamble=PREAMBLE_BITS, burst=BURST_BITS, after=AFTER_BITS):
     if lead > 127:
         raise WaveformError(f"preamble and burst hold {lead} bits, at most one PRBS7 period of 127")
     # the burst ends on the run of seven ones that closes a PRBS7 period, so the
-    # bits after it open on the run of six zeros, the hardest to read after an overload.
+    # bits after it open on the run of six zeros, a hard case after an overload.
     bits = prbs7(0x7F, 127 + after)[127 - lead:]
     return bits[:preamble], bits[preamble:lead], bits[lead:]
 

@@ -1,6 +1,6 @@
 # dilvex
 
-dilvex is a pseudo-differential photodiode transimpedance front end for a 400 Mb/s optical receiver on SKY130 (sky130A, 1.8 V devices). A common-gate input stage takes the photodiode current. An identical replica stage, with its own unbonded pad, ESD devices and a 0.3 pF MIM capacitor to the photodiode bias, drives the other side of a fully differential gain stage, so supply, ground and bias disturbances arrive as common mode. Both load resistors hang from one rail filtered from the supply, and each pad has a clamp that keeps an overload from driving it into its ESD junction. Source followers drive the limiting amplifier, and a 5-bit current-steering DAC trims the output offset. It is delivered as a hard macro with its trim procedure.
+dilvex is a pseudo-differential photodiode transimpedance front end for a 400 Mb/s optical receiver on SKY130 (sky130A, 1.8 V devices). A common-gate input stage takes the photodiode current. An identical replica stage, with its own unbonded pad, ESD devices and a 0.3 pF MIM capacitor to the photodiode bias, drives the other side of a fully differential gain stage, so supply disturbances arrive as common mode. The photodiode bias vpd must be kept clean (datasheet, Application notes). Both load resistors hang from one rail filtered from the supply, and each pad has a clamp that keeps an overload from driving it into its ESD junction. Source followers drive the limiting amplifier, and a 5-bit current-steering DAC trims the output offset. It is delivered as a hard macro with its trim procedure.
 
 ```
           vdd --[100R]--+-- vload (10 pF to vss) --+
@@ -50,7 +50,7 @@ All figures come from `signoff run signoff/dilvex.toml`. Every macro bench simul
 
 The model bench (`python/dilvex/model.py`) takes its parameters from block runs at each corner. It prints, as estimates, the PRBS31 sensitivity at a BER of 1e-12 (2.11 to 2.88 uA peak to peak) and the noisy eye, and splits the supply rejection into its nominal paths and its mismatch terms: its expected worst of 20 samples is 0.022 V/V at ss against the psrr bench's 0.022 V/V. The eye_noise bench injects the noise bench's input noise into the eye bench's transient on the transistors and measures 90.8 to 92.9%, an estimate printed by a stretch row (at least 50%) that gates nothing. Four planted faults are caught: two in circuits (the CMFB inputs swapped, caught by the CMFB phase margin; a filter capacitor on gp at the top level, caught by the model's bandwidth row), one in the layout (a spur on the b route) and one in the decoder's RTL (-16 no longer saturating).
 
-The project's own rows hold the input noise at the stretch limit (at most 250 nA at every corner, worst 205 nA), the first bits after an overload (no error in 64 bits of 10 uA PRBS7 after 32 bits at 1 mA, at least 17.6 mV of margin on the first bit), the pad level (at least 0.48 V, worst 0.64 V), the trim range at the macro output (at least 60 mV each side, worst 63.0 mV at ss; step 4.37 mV at tt against 4.0 to 4.4, at most 5 mV everywhere), the trim reference's phase margin (at least 45 deg, worst 74.2 deg), the DAC swept through the decoder at every corner (no step off one unit, an LSB of 3.75 to 4.98 uA against 4.30 uA at tt and 1/R_D over the resistor corners), and the symmetry of the extracted core (a and b within 0.004 fF, gp and gn within 0.03 fF). `signoff run signoff/frontend_core.toml` checks the drawn core alone: DRC in Magic's rules and the kit's KLayout deck, LVS in netgen, extraction, and its gain into the followers (at least 70 dBOhm, worst 74.0 dBOhm). The crossings of the ranges are run by `make crossings` and tabled in the datasheet. On 60 samples of a draw that CI does not use (`make yield`) the worst supply rejection is 0.027 V/V at ss and 0.023 V/V at ff, and the worst offset after trim 3.68 mV. Everything not met or not built is listed in `signoff/pending`, which CI prints: today the duty-cycled receive mode and the drawing of every block but the core. The datasheet is `doc/datasheet.rst`; the design review table is `doc/design_review.rst`; design failures met on the way are in `doc/failures/`.
+The project's own rows hold the input noise at the stretch limit (at most 250 nA at every corner, worst 205 nA), the first bits after an overload (no error in 64 bits of 10 uA PRBS7 after 32 bits at 1 mA, at least 17.6 mV of margin on the first bit), the pad level (at least 0.48 V, worst 0.64 V), the trim range at the macro output (at least 60 mV each side, worst 63.0 mV at ss; step 4.37 mV at tt against 4.0 to 4.4, at most 5 mV everywhere), the trim reference's phase margin (at least 45 deg, worst 74.2 deg), the DAC swept through the decoder at every corner (no step off one unit, an LSB of 3.75 to 4.98 uA against 4.30 uA at tt and 1/R_D over the resistor corners), and the symmetry of the extracted core (a and b within 0.004 fF, gp and gn within 0.03 fF). `signoff run signoff/frontend_core.toml` checks the drawn core alone: DRC in Magic's rules and the kit's KLayout deck, LVS in netgen, extraction, and its gain into the followers (at least 70 dBOhm, worst 74.0 dBOhm). The crossings of the ranges are run by `make crossings` and tabled in the datasheet. On 60 samples of a draw that CI does not use (`make yield`) the worst supply rejection is 0.027 V/V at ss and 0.023 V/V at ff, and the worst offset after trim 3.68 mV. Everything not met or not built is listed in `signoff/pending`, which CI prints: today the drawing of every block but the core. The datasheet is `doc/datasheet.rst`; the design review table is `doc/design_review.rst`; design failures met on the way are in `doc/failures/`.
 
 ## Use
 
@@ -64,7 +64,7 @@ The tests:
 
 Outside CI, `make layout` draws the core into `build/layout/`, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make route-margin` runs the psrr bench at ss with 20 fF more chip route on one input pin, `make yield` runs the psrr and trim benches at ss and ff on 60 samples of a draw that CI does not use, `make supply-paths` prints the supply ripple on each input node (the supply_paths bench, which has no row and so runs only there), `make flow` runs the stock OpenROAD flow on the decoder into `build/flow/` (the flow bench calls it), and `make plots` redraws the plots in `doc/` from the last sign-off run.
 
-No release is cut while `signoff/pending` holds the unbuilt receive mode and macro layout.
+No release is cut while `signoff/pending` holds the macro layout.
 
 CI (`.ci/run`) builds everything from source, runs the tests, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. The whole of CI on a clean clone with an empty HOME took 8 to 9 minutes of wall time on 8 cores (.ci/run printed 8 min, whole minutes cut off), most of it the 486 s of simulation in the sign-off run of `signoff/dilvex.toml`; both configurations ended SIGNOFF PASS.
 
